@@ -1,0 +1,127 @@
+"""Output noise 31 MHz either side of f_LO, from two .noise runs combined by the model.
+
+ngspice has no periodic noise analysis, so this is an estimate. The baseband run gives the
+source and filter resistor noise at 31 MHz at the follower outputs, which the LO fundamental
+carries to f_LO +/- 31 MHz. The held run (LO0 on through the test controls) gives the white
+noise of the followers, switches, transconductor, tank, balun and detector at RFOUT; one
+switch pair is always on, so the held level stands for the folded noise of the clocked circuit.
+"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from model import qmod  # noqa: E402
+
+import harness  # noqa: E402
+
+LOWER = qmod.F_LO - qmod.NOISE_OFFSET
+UPPER = qmod.F_LO + qmod.NOISE_OFFSET
+WANTED = qmod.F_LO + qmod.F_BB
+
+# Contributor groups by instance path, first match wins
+GROUPS = (
+    ("sources", ("onoise_rip", "onoise_rin", "onoise_rqp", "onoise_rqn")),
+    ("filter", (".xfilter_",)),
+    ("followers", (".xfollow.",)),
+    ("switches", (".xmix.",)),
+    ("transconductor", (".xgm.",)),
+    ("tank", (".xtank.",)),
+    ("balun", (".xbalun.", "onoise_rload")),
+    ("detector", (".xdet.",)),
+    ("bias", (".xbias.",)),
+    ("lo", (".xdiv.", ".xgate.")),
+    ("atb", (".xatb.", "onoise_ratb")),
+)
+
+
+def held_body():
+    return "\n".join([
+        harness.supply(),
+        harness.controls(test=1, step=0, rstb=0, loen=1),
+        harness.clock(None),
+        harness.baseband(ac=True),
+        harness.loads(),
+        harness.top_instance(),
+    ])
+
+
+def held_control():
+    return "\n".join([
+        "op",
+        "let lo0_v = v(xdut.lo0)", "let lo90_v = v(xdut.lo90)",
+        'echo "lo0_v = $&lo0_v"', 'echo "lo90_v = $&lo90_v"',
+        f"ac lin 1 {qmod.F_BB} {qmod.F_BB}",
+        "let gain_bb = mag(v(xdut.oip) - v(xdut.oin))",
+        'echo "gain_bb = $&gain_bb"',
+        f"ac lin 1 {WANTED} {WANTED}",
+        "let gain_rf = mag(v(rfout)) / mag(v(xdut.rfp) - v(xdut.rfn))",
+        'echo "gain_rf = $&gain_rf"',
+        "set filetype=ascii",
+        f"noise v(xdut.oip, xdut.oin) vacip lin 1 {qmod.NOISE_OFFSET} {qmod.NOISE_OFFSET} 1",
+        "setplot noise1",
+        "write noise_baseband.raw all",
+        f"noise v(rfout) vacip lin 2 {LOWER} {UPPER} 1",
+        "setplot noise3",
+        "write noise_held.raw all",
+    ])
+
+
+def group_densities(table, index):
+    """Output noise density (V^2/Hz) of every contributor group at one frequency point."""
+    totals = {name: 0.0 for name, _ in GROUPS}
+    totals["other"] = 0.0
+    for vector, values in table.items():
+        if not vector.startswith("onoise_") or vector == "onoise_spectrum" or "_1overf" in vector \
+                or "_thermal" in vector or "_shot" in vector or "_flicker" in vector:
+            continue
+        density = values[index] ** 2
+        for name, keys in GROUPS:
+            if any(key in vector for key in keys):
+                totals[name] += density
+                break
+        else:
+            totals["other"] += density
+    return totals
+
+
+def main():
+    corner = harness.Corner()
+    text = harness.deck(corner, "Recqmod noise, baseband and held phase", held_body(), held_control())
+    values = harness.run_ngspice(corner, "noise", text, ["lo0_v", "lo90_v", "gain_bb", "gain_rf"])
+    if values["lo0_v"] < 0.9 * corner.vdd or values["lo90_v"] > 0.05:
+        raise harness.BenchError(f"LO0 is not held alone: {values}")
+
+    amplitude = qmod.SOURCE_PEAK_DIFF * values["gain_bb"]
+    wanted = amplitude * qmod.path_fundamental(90, 90) * values["gain_rf"]
+
+    baseband = harness.read_raw(corner.folder / "noise_baseband.raw")
+    resistor = group_densities(baseband, 0)
+    resistor_density = resistor["sources"] + resistor["filter"]
+    baseband_dbc = qmod.baseband_noise_dbc_hz(resistor_density, amplitude)
+
+    held = harness.read_raw(corner.folder / "noise_held.raw")
+    sides = []
+    for index in (0, 1):
+        groups = group_densities(held, index)
+        groups.pop("sources")
+        groups.pop("filter")
+        contributions = {name: qmod.output_noise_dbc_hz(density, wanted)
+                         for name, density in groups.items() if density > 0}
+        total = qmod.combine_dbc(baseband_dbc, *contributions.values())
+        sides.append((total, contributions))
+    total, contributions = sides[0] if sides[0][0] >= sides[1][0] else sides[1]
+
+    print(f"noise_dbc_hz = {qmod.worse_side(sides[0][0], sides[1][0]):.4f}")
+    print(f"noise_lower_dbc_hz = {sides[0][0]:.4f}")
+    print(f"noise_upper_dbc_hz = {sides[1][0]:.4f}")
+    print(f"noise_sources_filter_dbc_hz = {baseband_dbc:.4f}")
+    for name, value in sorted(contributions.items()):
+        print(f"noise_{name}_dbc_hz = {value:.4f}")
+    print(f"noise_wanted_dbm = {qmod.power_dbm(wanted):.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work, by reading and hand
+calculation. Each finding below has its failing case, the fix now in the design, and the test or
+run that covers it. A second reading of the plan added cases S1 and S2. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The 3 kohm source put inside the IP and driven from 50 ohm leaves the filter with 6 kohm
+       in front: -10.95 dBm at tt and about -148 dBc/Hz.
+     - Blocks wanted_power, output_noise
+     - The benches drive each input side through 3 kohm. The on-chip filter is 0.5 kohm of
+       res_high_po and 6.9 pF of MIM a side, so the corner with the source is 6.6 MHz.
+     - chain, noise and model benches (stimulus in benches/chain.sp and benches/harness.py);
+       tests/test_model.py::test_filter_corner_includes_the_source
+   * - DR2
+     - The noise budget booked the transconductor and the followers without deriving them, and a
+       4 MHz filter corner gives -149.4 dBc/Hz.
+     - Blocks output_noise
+     - Every noise line derived from its formula, gm about 55 mS a side with 7 ohm degeneration,
+       12 ohm switches, followers in deep n-well, filter corner kept at 6.6 MHz.
+     - noise bench, which prints each contributor group
+   * - DR3
+     - Taken 31 MHz from the wanted tone, the lower point sits 25.5 MHz from f_LO, where the
+       filter passes 1.6 dB more noise.
+     - Blocks output_noise
+     - The offset is taken from f_LO, the channel centre. Both f_LO - 31 MHz and f_LO + 31 MHz
+       are evaluated and the worse is reported.
+     - noise bench; tests/test_model.py::test_noise_sides_of_an_asymmetric_spectrum and
+       test_noise_takes_the_worse_side_in_either_order
+   * - DR4
+     - At ss_hot the filter, the transconductor and the tank each lose power, -9.7 to -10.7 dBm
+       against a plan of -9.
+     - Blocks wanted_power
+     - Typical target -6 dBm, deep n-well followers, loaded tank Q of 3 or less, only the
+       on-chip 0.5 kohm moves with the resistor corner.
+     - chain bench at ss_hot; model bench breakdown
+   * - DR5
+     - A late Q edge widens the I pulses and narrows the Q pulses while the centres stay 90 deg
+       apart, so skew is an I/Q gain error that a phase-only model misses.
+     - False pass on mismatch rows
+     - The mismatch bench reads the skew from the four pulse widths and takes each path's gain
+       and phase from the RF-node fundamental (see S1).
+     - mismatch bench; tests/test_model.py::test_skew_is_a_gain_error_not_a_phase_error,
+       tests/test_lo.py::test_a_skew_shows_in_the_widths
+   * - DR6
+     - An op of the whole netlist with a static clock leaves the divider metastable and a random
+       set of LO phases on, which ties the I followers together and hides their offset.
+     - False pass on mismatch rows
+     - The op and ac run with RSTB and LOEN low. The bench fails unless every LO node is under
+       50 mV, and offsets are read at the follower outputs.
+     - mismatch bench (model.lo.check_lo_off); tests/test_harness.py::
+       test_op_file_with_an_lo_node_high_fails and tests/test_lo.py
+   * - DR7
+     - If STEP rests at the slave-transparent level when RSTB rises, Q copies I and every held
+       state is a quarter late.
+     - Wastes the test mode
+     - The master latch is transparent while the divider clock is low, and STEP rests low. The
+       sequencer's step output resets low.
+     - lo_block bench (test-mode run from reset); the sequencer bench and dctest deck are not
+       built yet and stand in signoff/pending
+   * - DR8
+     - Pairs sized with Avt = 3.4 mV um reach 2.07 mV at 3 sigma, because the kit scales the
+       coefficient with geometry.
+     - Blocks follower_offset, mismatch_lo_leakage
+     - Followers and sinks at L = 0.5 um, sized from the scaled coefficient.
+     - mismatch rows follower_offset and mismatch_lo_leakage
+   * - DR9
+     - The wanted-power model left out the RC filter, whose gain at the tone moves by 1.9 dB
+       over the corners.
+     - Fails model_agreement
+     - The model takes the filter and follower gain at the tone from the op and ac run.
+     - model bench at every corner; tests/test_model.py::test_wanted_amplitude_counts_the_filter
+   * - DR10
+     - A lattice balun straight on the tank shorts VDD to the load, about 82 mA.
+     - Power and operating point
+     - MIM DC blocks between the tank and the balun.
+     - chain bench (power_mw, and rfout_dc_mv from the DC bin of RFOUT)
+   * - DR11
+     - An LTE peak needs 3.3 mA a side against a 3.2 mA bias, and the follower sink nearly runs
+       out of headroom at ff_hot.
+     - Product clips, no row fails
+     - The LTE condition and the sink headroom are design rules of gm_cascode and follower_quad.
+     - bb_block and rf_block benches (headroom figures); the LTE multitone record through the
+       model is not built yet and stands in signoff/pending
+   * - S1
+     - At ss_cold the switches turn on near 1.05 V, above mid-supply, so the RF node holds the
+       previous phase through the gap. Late LO90 and LO270 buffers then shift the real windows
+       (turn-on to turn-on) without changing the gate pulse widths, and a sample at 4.7% gain
+       error reads 3.3%.
+     - False pass on iq_gain_mismatch
+     - The mismatch and model benches put a differential DC on I, then on Q, in the LO
+       transient, and take each path's gain and phase from the f_LO fundamental of RFP - RFN.
+     - mismatch and model benches (benches/pathgain.py); tests/test_harness.py::
+       test_fundamental_known_answer and test_path_errors_gain_and_phase
+   * - S2
+     - A sequencer that resets test, rstb and loen to 0 and waits for start holds the divider in
+       reset and every LO phase off in normal use, and no planned row sees it.
+     - Holds the transmitter off
+     - Reset, idle and done outputs are TEST = 0, RSTB = 1, LOEN = 1 with STEP at rest. The
+       sequencer bench must check them after reset without a start and again after done.
+     - Not built yet; the rule stands with the sequencer entry in signoff/pending

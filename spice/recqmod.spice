@@ -1,0 +1,56 @@
+.subckt recqmod VDD VSS BBIP BBIN BBQP BBQN VCMBB IREF CLKP CLKN RFOUT VDET
++ TEST STEP RSTB LOEN ATBP ATBN
+
+* BASEBAND
+Xfilter_i BBIP BBIN FIP FIN VSS bb_rcfilter
+Xfilter_q BBQP BBQN FQP FQN VSS bb_rcfilter
+Xfollow FIP FIN FQP FQN OIP OIN OQP OQN NBIAS VDD VSS follower_quad
+Xmix OIP OIN OQP OQN RFP RFN LO0 LO90 LO180 LO270 VSS mixer_switches
+Xatb RFP RFN TEST ATBP ATBN VDD VSS atb_gate
+
+* RF
+Xgm RFP RFN VGM VCAS OUTP OUTN VSS gm_cascode
+Xtank OUTP OUTN VDD rf_tank
+Xbalun OUTP OUTN RFOUT VSS rf_balun
+Xdet OUTP OUTN VDETB VDET VDD VSS power_det
+
+* LO
+Xdiv CLKP CLKN STEP TEST RSTB I IB Q QB VDD VSS lo_divider
+Xgate I IB Q QB LOEN LO0 LO90 LO180 LO270 VDD VSS lo_gate
+
+* BIAS
+Xbias IREF NBIAS VCMBB VGM VCAS VDETB VDD VSS bias_gen
+
+* ESTIMATED WIRE LOADS
+* Filter outputs run about 40 um to the follower gates
+Cw_fip FIP VSS 8f
+Cw_fin FIN VSS 8f
+Cw_fqp FQP VSS 8f
+Cw_fqn FQN VSS 8f
+* Follower outputs to the switch array, about 60 um of wide metal
+Cw_oip OIP VSS 15f
+Cw_oin OIN VSS 15f
+Cw_oqp OQP VSS 15f
+Cw_oqn OQN VSS 15f
+* RF node from the switches to the coupling capacitors
+Cw_rfp RFP VSS 12f
+Cw_rfn RFN VSS 12f
+* LO phases from the buffers across the switch array
+Cw_lo0 LO0 VSS 20f
+Cw_lo90 LO90 VSS 20f
+Cw_lo180 LO180 VSS 20f
+Cw_lo270 LO270 VSS 20f
+* Divider outputs to the gates
+Cw_i I VSS 6f
+Cw_ib IB VSS 6f
+Cw_q Q VSS 6f
+Cw_qb QB VSS 6f
+* Tank nodes to the balun and detector
+Cw_outp OUTP VSS 20f
+Cw_outn OUTN VSS 20f
+* Bias lines
+Cw_nbias NBIAS VSS 10f
+Cw_vgm VGM VSS 10f
+Cw_vcas VCAS VSS 10f
+Cw_vdetb VDETB VSS 5f
+.ends recqmod

@@ -47,6 +47,7 @@ def deck(corner, title, body, control):
         body,
         ".control",
         "set num_threads=1",
+        "set wr_singlescale",
         *WELL_DIODES,
         control,
         ".endc",

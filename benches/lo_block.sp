@@ -32,17 +32,17 @@ Xgate I IB Q QB LOEN LO0 LO90 LO180 LO270 VDD 0 lo_gate
 
 * MIXER SWITCH LOAD, TWO SWITCHES AND 20 FF OF WIRE ON EVERY PHASE
 Vswitch switch_bias 0 0.35
-Xload0a switch_bias LO0 switch_bias 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-Xload0b switch_bias LO0 switch_bias 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+Xload0a switch_bias LO0 switch_bias 0 sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+Xload0b switch_bias LO0 switch_bias 0 sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 Cwire0 LO0 0 20f
-Xload90a switch_bias LO90 switch_bias 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-Xload90b switch_bias LO90 switch_bias 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+Xload90a switch_bias LO90 switch_bias 0 sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+Xload90b switch_bias LO90 switch_bias 0 sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 Cwire90 LO90 0 20f
-Xload180a switch_bias LO180 switch_bias 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-Xload180b switch_bias LO180 switch_bias 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+Xload180a switch_bias LO180 switch_bias 0 sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+Xload180b switch_bias LO180 switch_bias 0 sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 Cwire180 LO180 0 20f
-Xload270a switch_bias LO270 switch_bias 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-Xload270b switch_bias LO270 switch_bias 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+Xload270a switch_bias LO270 switch_bias 0 sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+Xload270b switch_bias LO270 switch_bias 0 sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 Cwire270 LO270 0 20f
 
 .control

@@ -61,23 +61,44 @@ def held_control():
         'echo "gain_rf = $&gain_rf"',
         "set filetype=ascii",
         f"noise v(xdut.oip, xdut.oin) vacip lin 1 {qmod.NOISE_OFFSET} {qmod.NOISE_OFFSET} 1",
-        "setplot noise1",
-        "write noise_baseband.raw all",
         f"noise v(rfout) vacip lin 2 {LOWER} {UPPER} 1",
+        "setplot noise2",
+        "write noise_baseband.raw all",
         "setplot noise3",
         "write noise_held.raw all",
     ])
+
+
+def check_frequencies(table, expected):
+    """ngspice numbers its noise plots itself, so each raw file must hold the points asked for."""
+    found = table.get("frequency", [])
+    if len(found) != len(expected) or any(abs(f - e) > 1 for f, e in zip(found, expected)):
+        raise harness.BenchError(f"noise plot holds {found}, expected {expected}")
+
+
+def device_totals(names):
+    """Contribution vectors that are device totals, not a component of another vector.
+
+    ngspice names MOSFET parts onoise.m.PATH.id, .1overf and so on, and resistor and diode parts
+    onoise_r.PATH_thermal, _1overf, _rs, next to each device's own total.
+    """
+    contributions = [name for name in names
+                     if (name.startswith("onoise_") or name.startswith("onoise.")) and name != "onoise_spectrum"]
+    present = set(contributions)
+    totals = []
+    for name in contributions:
+        parent = any(name[:cut] in present for cut in range(len(name)) if name[cut] in "._" and cut > 7)
+        if not parent:
+            totals.append(name)
+    return totals
 
 
 def group_densities(table, index):
     """Output noise density (V^2/Hz) of every contributor group at one frequency point."""
     totals = {name: 0.0 for name, _ in GROUPS}
     totals["other"] = 0.0
-    for vector, values in table.items():
-        if not vector.startswith("onoise_") or vector == "onoise_spectrum" or "_1overf" in vector \
-                or "_thermal" in vector or "_shot" in vector or "_flicker" in vector:
-            continue
-        density = values[index] ** 2
+    for vector in device_totals(table):
+        density = table[vector][index] ** 2
         for name, keys in GROUPS:
             if any(key in vector for key in keys):
                 totals[name] += density
@@ -98,11 +119,13 @@ def main():
     wanted = amplitude * qmod.path_fundamental(90, 90) * values["gain_rf"]
 
     baseband = harness.read_raw(corner.folder / "noise_baseband.raw")
+    check_frequencies(baseband, [qmod.NOISE_OFFSET])
     resistor = group_densities(baseband, 0)
     resistor_density = resistor["sources"] + resistor["filter"]
     baseband_dbc = qmod.baseband_noise_dbc_hz(resistor_density, amplitude)
 
     held = harness.read_raw(corner.folder / "noise_held.raw")
+    check_frequencies(held, [LOWER, UPPER])
     sides = []
     for index in (0, 1):
         groups = group_densities(held, index)

@@ -10,15 +10,15 @@ XNDET VDETB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd
 * across it at 1.62 V.
 XPREF PREF PREF VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 10 uA unit
 XPCM VCMBB PREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 25 uA, 2.5 units
-XPNB NBIAS PREF VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=12 ad=12.08 as=14.5 pd=112.7 ps=131.83   $ 125 uA, 12.5 units
-XPGM VCAS PREF VDD VDD sky130_fd_pr__pfet_01v8 w=33.92 l=0.5 nf=4 ad=4.92 as=7.38 pd=38.2 ps=57.3   $ 42.4 uA, 4.24 units
+XPNB NBIAS PREF VDD VDD sky130_fd_pr__pfet_01v8 w=106.4 l=0.5 nf=13 ad=13.8 as=15.4 pd=119.7 ps=135.1   $ 133 uA, 13.3 units
+XPGM VCAS PREF VDD VDD sky130_fd_pr__pfet_01v8 w=284.8 l=0.5 nf=36 ad=41.3 as=42.5 pd=303.3 ps=312.2   $ 356 uA, 35.6 units
 
 * BASEBAND COMMON MODE
 * Replica follower at 1/100 of a follower's width and current, body on source
 * in its own p-well, over 0.35 V of res_high_po, so the followers sit at 0.35 V.
 XMCM VCMBB VCMBB VCMS VCMS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 1/100 follower
 XDCM VCMS VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=26   $ replica p-well
-XRCM VCMS VSS VSS sky130_fd_pr__res_high_po w=1 l=41.3   $ 14k, 0.35 V at 25 uA
+XRCM VCMS VSS VSS sky130_fd_pr__res_high_po w=1 l=48.8   $ 15.6k, the followers at 0.35 V
 
 * FOLLOWER SINK REFERENCE
 * 1/20 of a sink with 20 times its degeneration. The four sink gates load NBIAS
@@ -28,12 +28,17 @@ XRNB NBS VSS VSS sky130_fd_pr__res_high_po w=5 l=3   $ 20x sink degeneration
 XCNB NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF, common-mode filter
 
 * TRANSCONDUCTOR BIAS
-* Replica of one half-circuit at 1/72 width with 72x degeneration, cascode
-* included so that its main device sees the pair's Vds.
-XRCAS VCAS VGM VSS sky130_fd_pr__res_high_po w=1 l=35.1   $ 11.8k, VCAS = VGM + 0.5 V
-XMCAS VGM VCAS GMD VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58   $ cascode replica
-XMGM GMD VGM GMS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16   $ gm device replica
-XRGM GMS VSS VSS sky130_fd_pr__res_high_po w=1.5 l=0.5   $ 72x the degeneration
+* Replica of one half-circuit at 1/9 width with 9x degeneration, cascode
+* included so that its main device sees the pair's Vds. VGM charges the two
+* 16 pF coupling capacitors through the gate resistors at power-up, and the
+* 356 uA of the replica does it in about 60 ns.
+XRCAS VCAS VGM VSS sky130_fd_pr__res_high_po w=2 l=8.3   $ 1.4k, VCAS = VGM + 0.5 V
+XMCAS VGM VCAS GMD VSS sky130_fd_pr__nfet_01v8 w=55 l=0.15 nf=7 ad=7.98 as=9.12 pd=59.6 ps=68.2   $ cascode replica
+XMGM GMD VGM GMS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=16 ad=17.4 as=18.5 pd=126.6 ps=134.6   $ gm device replica
+XRGM GMS VSS VSS sky130_fd_pr__res_high_po w=12.73 l=0.5   $ 9x the degeneration
+* The gate bias resistors carry the RF node's switching kicks back to VGM, and
+* the replica diode rectifies them. The capacitor holds VGM.
+XCGM VGM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 1.8 pF
 
 * DETECTOR BIAS
 XPDET VDETB VDETB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ half a detector device

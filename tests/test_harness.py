@@ -10,23 +10,32 @@ RAW = """Title: test
 Date: now
 Plotname: Noise Spectral Density Curves
 Flags: real
-No. Variables: 4
+No. Variables: 7
 No. Points: 2
 Variables:
 	0	frequency	frequency
 	1	onoise_rip	voltage
-	2	onoise_m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8	voltage
-	3	onoise_spectrum	voltage
+	2	onoise_rip_thermal	voltage
+	3	onoise.m.xdut.xgm.xm1a.msky130_fd_pr__nfet_01v8	voltage
+	4	onoise.m.xdut.xgm.xm1a.msky130_fd_pr__nfet_01v8.id	voltage
+	5	onoise_d.xdut.xfollow.xdip.dsky130_fd_pr__model__parasitic__diode_pw2dn_rs	voltage
+	6	onoise_spectrum	voltage
 Values:
  0	6.69e8
 	1e-9
+	1e-9
 	2e-9
+	1.5e-9
 	3e-9
+	9e-9
 
  1	7.31e8
 	1e-9
+	1e-9
 	4e-9
-	5e-9
+	3e-9
+	3e-9
+	9e-9
 """
 
 
@@ -60,6 +69,8 @@ def test_raw_file_and_noise_groups(tmp_path):
     assert lower["sources"] == pytest.approx(1e-18)
     assert lower["transconductor"] == pytest.approx(4e-18)
     assert upper["transconductor"] == pytest.approx(16e-18)
+    assert lower["followers"] == pytest.approx(9e-18)
+    assert sum(lower.values()) == pytest.approx(14e-18)
 
 
 def test_truncated_raw_file_fails(tmp_path):

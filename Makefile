@@ -2,7 +2,7 @@ CONFIG := signoff/recqmod.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: sim check test signoff blocks corners lock
+.PHONY: sim check test signoff blocks corners lock plots
 
 # Chain transient at the typical corner
 sim:
@@ -36,3 +36,7 @@ corners:
 
 lock:
 	signoff lock
+
+# Datasheet plots from the chain run at tt (run make sim first)
+plots:
+	$(PYTHON) doc/plots.py

@@ -104,14 +104,9 @@ def top_instance():
             "atbp atbn recqmod")
 
 
-def supply(ramp=None):
-    lines = ["Vground vss 0 0", "Cdecouple vdd 0 2n"]
-    if ramp:
-        lines += [f"Vsupply vsup 0 pwl(0 0 {ramp} {{vdd}})", f"Iref vdd iref pwl(0 0 {ramp} 10u)"]
-    else:
-        lines += ["Vsupply vsup 0 {vdd}", "Iref vdd iref 10u"]
-    lines.append("Rsupply vsup vdd 0.2")
-    return "\n".join(lines)
+def supply():
+    return "\n".join(["Vground vss 0 0", "Cdecouple vdd 0 2n", "Vsupply vsup 0 {vdd}",
+                      "Iref vdd iref 10u", "Rsupply vsup vdd 0.2"])
 
 
 def controls(test, step, rstb, loen):

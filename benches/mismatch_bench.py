@@ -19,7 +19,7 @@ def main():
 
     offset_i = values["offset_i_v"]
     offset_q = values["offset_q_v"]
-    amplitude = qmod.SOURCE_PEAK_DIFF * values["gain_i_mag"]
+    amplitude = qmod.SOURCE_PEAK_DIFF * values["baseband_i_mag"]
     print(f"skew_deg = {abs(qmod.quadrature_skew_deg(result['widths_deg'])):.4f}")
     print(f"gain_mismatch_pct = {100 * abs(result['gain_ratio'] - 1):.4f}")
     print(f"phase_error_deg = {result['phase_error_deg']:.4f}")

@@ -2,7 +2,7 @@
 
 Block runs give the model its parameters: the filter and follower gain at the tone (op and ac),
 each path's window fundamental at the RF node (pathgain) and the RF-node to RFOUT gain with LO0
-held (ac). A shortened chain transient gives the transistor figure.
+held (ac). The chain deck itself gives the transistor figure.
 """
 
 import sys
@@ -13,12 +13,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from model import qmod, spectrum  # noqa: E402
 
+import chain_post  # noqa: E402
 import harness  # noqa: E402
 import noise_bench  # noqa: E402
 import pathgain  # noqa: E402
 
-CLOCK_START = 3e-9
-WINDOW_START = 180e-9
 
 
 def rf_gain(corner):
@@ -33,27 +32,14 @@ def rf_gain(corner):
 
 
 def chain_wanted_dbm(corner):
-    body = "\n".join([
-        harness.supply(ramp="2n"),
-        harness.controls(test=0, step=0, rstb=1, loen=1),
-        harness.clock(f"{CLOCK_START}"),
-        harness.baseband(amplitude="abb"),
-        harness.loads(),
-        harness.top_instance(),
-        ".save v(rfout)",
-    ])
-    stop = WINDOW_START + 1 / qmod.F_BB + 0.1e-9
-    control = "\n".join([
-        "option noinit",
-        f"tran 5p {stop} 0 5p",
-        "wrdata rfout.txt v(rfout)",
-        "let done = 1",
-        'echo "done = $&done"',
-    ])
-    text = harness.deck(corner, "Recqmod chain for the model comparison", body, control)
-    harness.run_ngspice(corner, "chain", text, ["done"])
+    """The chain deck itself, run on the corner's header and netlist."""
+    lines = (harness.ROOT / "benches" / "chain.sp").read_text().splitlines()
+    body = "\n".join(lines[1:]).replace(".include spice/recqmod.spice", "")
+    text = "\n".join([lines[0], f".include {corner.header}", f".include {corner.netlist}",
+                      f".include {harness.ROOT / 'spice' / 'recqmod.spice'}", body, ""])
+    harness.run_ngspice(corner, "chain", text, ["power_mw"])
     data = spectrum.read_wrdata(corner.folder / "rfout.txt")
-    tones = spectrum.tone_amplitudes(data[:, 0], data[:, 1], WINDOW_START)
+    tones = spectrum.tone_amplitudes(data[:, 0], data[:, 1], chain_post.WINDOW_START)
     return spectrum.chain_figures(tones)["wanted_dbm"]
 
 
@@ -71,9 +57,9 @@ def main():
     print(f"wanted_error_db = {abs(model_dbm - chain_dbm):.4f}")
     print(f"model_wanted_dbm = {model_dbm:.4f}")
     print(f"chain_wanted_dbm = {chain_dbm:.4f}")
-    print(f"baseband_gain = {baseband_gain:.5f}")
-    print(f"window_fundamental_i = {blocks['k_i']:.5f}")
-    print(f"window_fundamental_q = {blocks['k_q']:.5f}")
+    print(f"baseband_rolloff = {baseband_gain:.5f}")
+    print(f"source_to_rf_node_i = {blocks['k_i']:.5f}")
+    print(f"source_to_rf_node_q = {blocks['k_q']:.5f}")
     print(f"rf_gain = {gain_rf:.4f}")
 
 

@@ -5,6 +5,7 @@ source and filter resistor noise at 31 MHz at the follower outputs, which the LO
 carries to f_LO +/- 31 MHz. The held run (LO0 on through the test controls) gives the white
 noise of the followers, switches, transconductor, tank, balun and detector at RFOUT; one
 switch pair is always on, so the held level stands for the folded noise of the clocked circuit.
+The wanted sideband at RFOUT is the model's, from the same runs as the model bench uses.
 """
 
 import sys
@@ -16,6 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from model import qmod  # noqa: E402
 
 import harness  # noqa: E402
+import pathgain  # noqa: E402
 
 LOWER = qmod.F_LO - qmod.NOISE_OFFSET
 UPPER = qmod.F_LO + qmod.NOISE_OFFSET
@@ -116,7 +118,10 @@ def main():
         raise harness.BenchError(f"LO0 is not held alone: {values}")
 
     amplitude = qmod.SOURCE_PEAK_DIFF * values["gain_bb"]
-    wanted = amplitude * qmod.path_fundamental(90, 90) * values["gain_rf"]
+    windows = pathgain.measure(corner)
+    rolloff = (windows["values"]["gain_i_mag"] + windows["values"]["gain_q_mag"]) / 2
+    wanted = (qmod.SOURCE_PEAK_DIFF * rolloff * (windows["k_i"] + windows["k_q"]) / 2
+              * values["gain_rf"])
 
     baseband = harness.read_raw(corner.folder / "noise_baseband.raw")
     check_frequencies(baseband, [qmod.NOISE_OFFSET])

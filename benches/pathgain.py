@@ -12,9 +12,10 @@ from model import lo, qmod, spectrum
 import harness
 
 STEP_DC = 0.06
+LOW_FREQUENCY = 1e3
 CLOCK_START = 3e-9
-WINDOW_START = 8e-9
-WINDOW_PERIODS = 10
+WINDOW_START = 6e-9
+WINDOW_PERIODS = 8
 RUNS = (("ip", +1), ("ip", -1), ("qp", +1), ("qp", -1))
 
 
@@ -46,11 +47,15 @@ def control(corner):
         "let offset_i_v = v(xdut.oip) - v(xdut.oin)", "let offset_q_v = v(xdut.oqp) - v(xdut.oqn)",
         *[f'echo "{name} = $&{name}"' for name in
           ("lo0_v", "lo90_v", "lo180_v", "lo270_v", "offset_i_v", "offset_q_v")],
+        f"ac lin 1 {LOW_FREQUENCY} {LOW_FREQUENCY}",
+        "let low_i = mag(v(xdut.oip) - v(xdut.oin))", "let low_q = mag(v(xdut.oqp) - v(xdut.oqn))",
         f"ac lin 1 {qmod.F_BB} {qmod.F_BB}",
         "let gain_i = v(xdut.oip) - v(xdut.oin)", "let gain_q = v(xdut.oqp) - v(xdut.oqn)",
-        "let gain_i_mag = mag(gain_i)", "let gain_q_mag = mag(gain_q)",
+        "let baseband_i_mag = mag(gain_i)",
+        "let gain_i_mag = mag(gain_i) / ac1.low_i", "let gain_q_mag = mag(gain_q) / ac1.low_q",
         "let gain_i_deg = 180 / pi * cph(gain_i)", "let gain_q_deg = 180 / pi * cph(gain_q)",
-        *[f'echo "{name} = $&{name}"' for name in ("gain_i_mag", "gain_q_mag", "gain_i_deg", "gain_q_deg")],
+        *[f'echo "{name} = $&{name}"' for name in
+          ("gain_i_mag", "gain_q_mag", "gain_i_deg", "gain_q_deg", "baseband_i_mag")],
         "alter vacip ac = 0", "alter vacin ac = 0", "alter vacqp ac = 0", "alter vacqn ac = 0",
     ]
     for index, (path, sign) in enumerate(RUNS):
@@ -59,8 +64,8 @@ def control(corner):
             "alter vacip dc = 0", "alter vacin dc = 0", "alter vacqp dc = 0", "alter vacqn dc = 0",
             f"alter vac{path} dc = {sign * STEP_DC / 2}",
             f"alter vac{other} dc = {-sign * STEP_DC / 2}",
-            f"tran 2p {stop} 0 2p",
-            f"wrdata rf{index}.txt v(xdut.rfp) v(xdut.rfn) v(xdut.oip) v(xdut.oin) v(xdut.oqp) v(xdut.oqn)",
+            f"tran 4p {stop} 0 4p",
+            f"wrdata rf{index}.txt v(xdut.rfp) v(xdut.rfn)",
         ]
         if index == 0:
             lines.append("wrdata lo.txt v(xdut.lo0) v(xdut.lo90) v(xdut.lo180) v(xdut.lo270)")
@@ -68,7 +73,7 @@ def control(corner):
 
 
 OP_NAMES = ["lo0_v", "lo90_v", "lo180_v", "lo270_v", "offset_i_v", "offset_q_v",
-            "gain_i_mag", "gain_q_mag", "gain_i_deg", "gain_q_deg"]
+            "gain_i_mag", "gain_q_mag", "gain_i_deg", "gain_q_deg", "baseband_i_mag"]
 
 
 def fundamental(time, value, start, periods=WINDOW_PERIODS, frequency=qmod.F_LO):
@@ -79,28 +84,27 @@ def fundamental(time, value, start, periods=WINDOW_PERIODS, frequency=qmod.F_LO)
 
 
 def path_response(folder):
-    """RF-node fundamental per volt of differential DC at the follower outputs, for I and Q."""
+    """RF-node fundamental per volt of differential DC at the source, for I and Q.
+
+    Taken from the source rather than the follower outputs, so the followers' own droop under the
+    switched RF node counts.
+    """
     responses = {}
-    for path in ("i", "q"):
-        first, second = (0, 1) if path == "i" else (2, 3)
+    for path, runs in (("i", (0, 1)), ("q", (2, 3))):
         rf = []
-        dc = []
-        for index in (first, second):
-            data = spectrum.read_wrdata(folder / f"rf{index}.txt", columns=7)
-            time = data[:, 0]
-            rf.append(fundamental(time, data[:, 1] - data[:, 2], WINDOW_START))
-            column = 3 if path == "i" else 5
-            keep = time >= WINDOW_START
-            dc.append(np.mean(data[keep, column] - data[keep, column + 1]))
-        step = dc[0] - dc[1]
-        if abs(step) < 0.5 * STEP_DC * 0.5:
-            raise spectrum.WaveformError(f"{path} path DC step is only {step * 1000:.2f} mV")
-        responses[path] = (rf[0] - rf[1]) / step
+        for index in runs:
+            data = spectrum.read_wrdata(folder / f"rf{index}.txt", columns=3)
+            rf.append(fundamental(data[:, 0], data[:, 1] - data[:, 2], WINDOW_START))
+        responses[path] = (rf[0] - rf[1]) / (2 * STEP_DC)
     return responses
 
 
 def path_errors(values, responses):
-    """Whole-path gain ratio and phase error of I against Q, filter to RF-node fundamental."""
+    """Whole-path gain ratio and phase error of I against Q, source to RF-node fundamental.
+
+    The DC runs give each path from the source to the RF node; the ac run adds the filter and
+    follower response at the tone against their response near DC.
+    """
     gain_i = values["gain_i_mag"] * abs(responses["i"])
     gain_q = values["gain_q_mag"] * abs(responses["q"])
     lo_phase = np.degrees(np.angle(responses["q"] / responses["i"])) - 90

@@ -9,120 +9,122 @@ Xreset_inv_p reset RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as
 Xreset_inv_n reset RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; static control
 
 * TEST CLOCK GATING
-Xstep_high_a_p step_high_mid step_bar VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; two-high stack
-Xstep_high_b_p step_p test_bar step_high_mid VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; two-high stack
-Xstep_high_a_n step_p step_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; test path only
-Xstep_high_b_n step_p test_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; test path only
-Xstep_low_a_p step_low_mid STEP VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; two-high stack
-Xstep_low_b_p step_n test_bar step_low_mid VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; two-high stack
-Xstep_low_a_n step_n STEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; test path only
-Xstep_low_b_n step_n test_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; test path only
+Xstep_high_a_p step_high_mid step_bar VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives select stack
+Xstep_high_b_p step_p test_bar step_high_mid VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives select stack
+Xstep_high_a_n step_p step_bar VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; drives select stack
+Xstep_high_b_n step_p test_bar VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; drives select stack
+Xstep_low_a_p step_low_mid STEP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives select stack
+Xstep_low_b_p step_n test_bar step_low_mid VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives select stack
+Xstep_low_a_n step_n STEP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; drives select stack
+Xstep_low_b_n step_n test_bar VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; drives select stack
 
 * CLOCK SELECT
 * Both select gates have the same topology. Reset forces clock low and clock_bar high
 * through legs that are tied off in the other gate, so the two clock paths stay matched.
-Xselp_clock_n select_p CLKP selp_a1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; three-high stack
-Xselp_mode_n selp_a1 test_bar selp_a2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; three-high stack
-Xselp_reset_n selp_a2 RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; three-high stack
-Xselp_step_n select_p step_p selp_b1 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; test clock only
-Xselp_step_reset_n selp_b1 RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; test clock only
+Xselp_clock_n select_p CLKP selp_a1 VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; clock edge, matched
+Xselp_mode_n selp_a1 test_bar selp_a2 VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; in clock stack
+Xselp_reset_n selp_a2 RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; in clock stack
+Xselp_step_n select_p step_p selp_b1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; test clock edge
+Xselp_step_reset_n selp_b1 RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; test clock edge
 Xselp_force_n select_p VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; reset force only
-Xselp_clock_p select_p CLKP selp_p1 VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; three-high stack
-Xselp_mode_p select_p test_bar selp_p1 VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; static leg
-Xselp_reset_p select_p RSTB selp_p1 VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; static leg
-Xselp_step_p selp_p1 step_p selp_p2 VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; three-high stack
-Xselp_step_reset_p selp_p1 RSTB selp_p2 VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; static leg
-Xselp_force_p selp_p2 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; three-high stack
+Xselp_clock_p select_p CLKP selp_p1 VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; clock edge, matched
+Xselp_mode_p select_p test_bar selp_p1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; test clock edge
+Xselp_reset_p select_p RSTB selp_p1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; test clock edge
+Xselp_step_p selp_p1 step_p selp_p2 VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; in clock stack
+Xselp_step_reset_p selp_p1 RSTB selp_p2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; test clock edge
+Xselp_force_p selp_p2 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; in clock stack
 
-Xseln_clock_n select_n CLKN seln_a1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; three-high stack
-Xseln_mode_n seln_a1 test_bar seln_a2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; three-high stack
-Xseln_reset_n seln_a2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; three-high stack
-Xseln_step_n select_n step_n seln_b1 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; test clock only
-Xseln_step_reset_n seln_b1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; test clock only
+Xseln_clock_n select_n CLKN seln_a1 VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; clock edge, matched
+Xseln_mode_n seln_a1 test_bar seln_a2 VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; in clock stack
+Xseln_reset_n seln_a2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; in clock stack
+Xseln_step_n select_n step_n seln_b1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; test clock edge
+Xseln_step_reset_n seln_b1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; test clock edge
 Xseln_force_n select_n reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; reset force only
-Xseln_clock_p select_n CLKN seln_p1 VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; three-high stack
-Xseln_mode_p select_n test_bar seln_p1 VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; static leg
-Xseln_reset_p select_n VDD seln_p1 VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; static leg
-Xseln_step_p seln_p1 step_n seln_p2 VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; three-high stack
-Xseln_step_reset_p seln_p1 VDD seln_p2 VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; static leg
-Xseln_force_p seln_p2 reset VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; three-high stack
+Xseln_clock_p select_n CLKN seln_p1 VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; clock edge, matched
+Xseln_mode_p select_n test_bar seln_p1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; test clock edge
+Xseln_reset_p select_n VDD seln_p1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; test clock edge
+Xseln_step_p seln_p1 step_n seln_p2 VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; in clock stack
+Xseln_step_reset_p seln_p1 VDD seln_p2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; test clock edge
+Xseln_force_p seln_p2 reset VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; in clock stack
 
 * CLOCK DRIVERS
-Xclock_p clock select_p VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; eight clocked gates
-Xclock_n clock select_p VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; eight clocked gates
-Xclock_bar_p clock_bar select_n VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; eight clocked gates
-Xclock_bar_n clock_bar select_n VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; eight clocked gates
+Xclock_p clock select_p VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; eight clocked gates, matched
+Xclock_n clock select_p VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; eight clocked gates, matched
+Xclock_bar_p clock_bar select_n VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; eight clocked gates, matched
+Xclock_bar_n clock_bar select_n VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; eight clocked gates, matched
 
 * MASTER LATCH, TRANSPARENT WHILE CLOCK IS LOW
-Xlatch_i_data_p latch_i_up latch_q VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; skew-critical
-Xlatch_i_clock_p latch_i clock latch_i_up VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; skew-critical
-Xlatch_i_clock_n latch_i clock_bar latch_i_down VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; skew-critical
-Xlatch_i_data_n latch_i_down latch_q VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; skew-critical
-Xlatch_i_cross_p latch_i latch_ib VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; ratioed keeper
-Xlatch_i_cross_n latch_i latch_ib VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; ratioed keeper
-Xlatch_ib_data_p latch_ib_up latch_qb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; skew-critical
-Xlatch_ib_clock_p latch_ib clock latch_ib_up VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; skew-critical
-Xlatch_ib_clock_n latch_ib clock_bar latch_ib_down VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; skew-critical
-Xlatch_ib_data_n latch_ib_down latch_qb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; skew-critical
-Xlatch_ib_cross_p latch_ib latch_i VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; ratioed keeper
-Xlatch_ib_cross_n latch_ib latch_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; ratioed keeper
+* The clocked pmos are 3.5 times as wide as the nmos. With weaker pmos the nmos half
+* drivers win the output blend, and at ss_cold IB falls up to 80 ps before I rises.
+Xlatch_i_data_p latch_i_up latch_q VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; edge timing, matched
+Xlatch_i_clock_p latch_i clock latch_i_up VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; edge timing, matched
+Xlatch_i_clock_n latch_i clock_bar latch_i_down VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; edge timing, matched
+Xlatch_i_data_n latch_i_down latch_q VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; edge timing, matched
+Xlatch_i_cross_p latch_i latch_ib VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; weak keeper
+Xlatch_i_cross_n latch_i latch_ib VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; weak keeper
+Xlatch_ib_data_p latch_ib_up latch_qb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; edge timing, matched
+Xlatch_ib_clock_p latch_ib clock latch_ib_up VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; edge timing, matched
+Xlatch_ib_clock_n latch_ib clock_bar latch_ib_down VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; edge timing, matched
+Xlatch_ib_data_n latch_ib_down latch_qb VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; edge timing, matched
+Xlatch_ib_cross_p latch_ib latch_i VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; weak keeper
+Xlatch_ib_cross_n latch_ib latch_i VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; weak keeper
 
 * SLAVE LATCH, TRANSPARENT WHILE CLOCK IS HIGH
-Xlatch_q_data_p latch_q_up latch_ib VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; skew-critical
-Xlatch_q_clock_p latch_q clock_bar latch_q_up VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; skew-critical
-Xlatch_q_clock_n latch_q clock latch_q_down VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; skew-critical
-Xlatch_q_data_n latch_q_down latch_ib VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; skew-critical
-Xlatch_q_cross_p latch_q latch_qb VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; ratioed keeper
-Xlatch_q_cross_n latch_q latch_qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; ratioed keeper
-Xlatch_qb_data_p latch_qb_up latch_i VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; skew-critical
-Xlatch_qb_clock_p latch_qb clock_bar latch_qb_up VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; skew-critical
-Xlatch_qb_clock_n latch_qb clock latch_qb_down VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; skew-critical
-Xlatch_qb_data_n latch_qb_down latch_i VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; skew-critical
-Xlatch_qb_cross_p latch_qb latch_q VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; ratioed keeper
-Xlatch_qb_cross_n latch_qb latch_q VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; ratioed keeper
+Xlatch_q_data_p latch_q_up latch_ib VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; edge timing, matched
+Xlatch_q_clock_p latch_q clock_bar latch_q_up VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; edge timing, matched
+Xlatch_q_clock_n latch_q clock latch_q_down VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; edge timing, matched
+Xlatch_q_data_n latch_q_down latch_ib VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; edge timing, matched
+Xlatch_q_cross_p latch_q latch_qb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; weak keeper
+Xlatch_q_cross_n latch_q latch_qb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; weak keeper
+Xlatch_qb_data_p latch_qb_up latch_i VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; edge timing, matched
+Xlatch_qb_clock_p latch_qb clock_bar latch_qb_up VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; edge timing, matched
+Xlatch_qb_clock_n latch_qb clock latch_qb_down VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; edge timing, matched
+Xlatch_qb_data_n latch_qb_down latch_i VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; edge timing, matched
+Xlatch_qb_cross_p latch_qb latch_q VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; weak keeper
+Xlatch_qb_cross_n latch_qb latch_q VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; weak keeper
 
 * RESET
 * Reset pulls Q low while the slave is held opaque, and the transparent master copies QB.
 * Idle devices on the other three nodes keep the four loads equal.
-Xreset_q_n latch_q reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; beats keeper
-Xlatch_qb_idle_n latch_qb VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; load match
-Xlatch_i_idle_n latch_i VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; load match
-Xlatch_ib_idle_n latch_ib VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; load match
+Xreset_q_n latch_q reset VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; beats keeper
+Xlatch_qb_idle_n latch_qb VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; load match
+Xlatch_i_idle_n latch_i VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; load match
+Xlatch_ib_idle_n latch_ib VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; load match
 
 * OUTPUT STAGES
 * Each output is driven by two half inverters, one from the opposite latch node and one
-* through a small inverter from the same node. The output edge then sits midway between
+* through an inverter from the same node. The output edge then sits midway between
 * the two latch node edges, and most of the rise and fall mismatch of the latch cancels.
-Xlatch_i_copy_p latch_i_copy latch_i VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; blend path
-Xlatch_i_copy_n latch_i_copy latch_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; blend path
-Xlatch_ib_copy_p latch_ib_copy latch_ib VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; blend path
-Xlatch_ib_copy_n latch_ib_copy latch_ib VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; blend path
-Xlatch_q_copy_p latch_q_copy latch_q VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; blend path
-Xlatch_q_copy_n latch_q_copy latch_q VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; blend path
-Xlatch_qb_copy_p latch_qb_copy latch_qb VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; blend path
-Xlatch_qb_copy_n latch_qb_copy latch_qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; blend path
-Xout_i_cross_p I latch_ib VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; half driver
-Xout_i_cross_n I latch_ib VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half driver
-Xout_i_same_p I latch_i_copy VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; half driver
-Xout_i_same_n I latch_i_copy VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half driver
-Xout_ib_cross_p IB latch_i VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; half driver
-Xout_ib_cross_n IB latch_i VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half driver
-Xout_ib_same_p IB latch_ib_copy VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; half driver
-Xout_ib_same_n IB latch_ib_copy VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half driver
-Xout_q_cross_p Q latch_qb VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; half driver
-Xout_q_cross_n Q latch_qb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half driver
-Xout_q_same_p Q latch_q_copy VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; half driver
-Xout_q_same_n Q latch_q_copy VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half driver
-Xout_qb_cross_p QB latch_q VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; half driver
-Xout_qb_cross_n QB latch_q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half driver
-Xout_qb_same_p QB latch_qb_copy VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; half driver
-Xout_qb_same_n QB latch_qb_copy VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half driver
+Xlatch_i_copy_p latch_i_copy latch_i VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; blend path, matched
+Xlatch_i_copy_n latch_i_copy latch_i VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; blend path, matched
+Xlatch_ib_copy_p latch_ib_copy latch_ib VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; blend path, matched
+Xlatch_ib_copy_n latch_ib_copy latch_ib VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; blend path, matched
+Xlatch_q_copy_p latch_q_copy latch_q VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; blend path, matched
+Xlatch_q_copy_n latch_q_copy latch_q VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; blend path, matched
+Xlatch_qb_copy_p latch_qb_copy latch_qb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; blend path, matched
+Xlatch_qb_copy_n latch_qb_copy latch_qb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; blend path, matched
+Xout_i_cross_p I latch_ib VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; half driver, matched
+Xout_i_cross_n I latch_ib VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; half driver, matched
+Xout_i_same_p I latch_i_copy VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; half driver, matched
+Xout_i_same_n I latch_i_copy VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; half driver, matched
+Xout_ib_cross_p IB latch_i VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; half driver, matched
+Xout_ib_cross_n IB latch_i VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; half driver, matched
+Xout_ib_same_p IB latch_ib_copy VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; half driver, matched
+Xout_ib_same_n IB latch_ib_copy VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; half driver, matched
+Xout_q_cross_p Q latch_qb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; half driver, matched
+Xout_q_cross_n Q latch_qb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; half driver, matched
+Xout_q_same_p Q latch_q_copy VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; half driver, matched
+Xout_q_same_n Q latch_q_copy VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; half driver, matched
+Xout_qb_cross_p QB latch_q VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; half driver, matched
+Xout_qb_cross_n QB latch_q VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; half driver, matched
+Xout_qb_same_p QB latch_qb_copy VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; half driver, matched
+Xout_qb_same_n QB latch_qb_copy VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; half driver, matched
 
 * WIRE LOAD
-Cclock clock VSS 6f ; wire load
-Cclock_bar clock_bar VSS 6f ; wire load
-Clatch_i latch_i VSS 3f ; wire load
-Clatch_ib latch_ib VSS 3f ; wire load
-Clatch_q latch_q VSS 3f ; wire load
-Clatch_qb latch_qb VSS 3f ; wire load
+Cclock clock VSS 6f
+Cclock_bar clock_bar VSS 6f
+Clatch_i latch_i VSS 3f
+Clatch_ib latch_ib VSS 3f
+Clatch_q latch_q VSS 3f
+Clatch_qb latch_qb VSS 3f
 .ends lo_divider

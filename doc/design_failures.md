@@ -17,6 +17,11 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Slow NAND3.** A 2 um pMOS widened each pulse by about 50 ps. It is 8 um.
 - **Model check failure at ff_hot.** ngspice bins a device with nf > 1 by its total width, and an nfet W=6 nf=2 failed the BSIM4 parameter check. The LO cells use nf = 1 instances only.
 - **Pulse width drifts with temperature.** The latch crossing moved about 40 ps between ss_cold and ss_hot. Output stages driven from both latch nodes halved the spread.
+- **Skew and width mismatch.** The first cut gave a skew sigma of 0.73 deg and a width mismatch of 1.9% per pulse in 30 samples at ss_cold, led by 0.6 um copy inverters, the latch clock pMOS and the NAND3 end pMOS. Every timing device is now at least 1.5 um wide, which gives 0.32 deg and 0.75%. The width target (1% at 3 sigma) is still missed, because four times the gate area does not fit the LO current budget.
+- **Test mode at ss_cold.** After the select stacks grew, the 0.6/1.2 um test-clock legs switched too slowly and held phases read 1.3 V and 0.9 V. The legs are 2/3 um and the NOR gates 1.5/4 um.
+- **Pulse widths across corners.** With latch pMOS only twice the nMOS width, IB fell 80 ps before I rose at ss_cold and pulses shrank to 68 deg, while ff_hot overlapped. Clocked devices of 16/4.5 um brought the difference to -27 ps at ss_cold and +7 ps at ff_hot.
+- **Overlap at ff_hot.** A stronger NAND3 nMOS stack moved the rising LO edge earlier and the gap at 0.9 V went to -1.5 deg. The stack stays at 5 um with an 8 um first-inverter pMOS, which restores a 2 deg gap.
+- **LO current.** The upsized drivers drew 4.65 to 4.9 mA at tt. Shared-diffusion junction areas on the split drivers and smaller NAND3 pMOS that never set an edge brought it to 4.42 mA.
 
 ## RF
 
@@ -27,3 +32,24 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Counter-IM3 through the cascode gates.** Without decoupling on VCAS the counter-IM3 was -53 dBc. A 2 pF MIM on VCAS moved it to -62 dBc.
 - **Gate bias settling.** An 11 kohm gate bias with the 16 pF coupling capacitor settles in 0.9 us after power-up, longer than the chain transient. It is 2 kohm (32 ns).
 - **Detector sign.** An nMOS squaring pair with a load to VDD makes VDET fall with RF, while the detector row takes full scale minus muted. The pair is pMOS with its load to VSS.
+
+## Output noise
+
+The noise row (at most -150 dBc/Hz at f_LO +/- 31 MHz, tt) is not met. The followers in the kit's
+models sit near weak inversion at 2.5 mA (gm/Id about 16, gm 38 mS), and their channel noise
+folded onto the RF node is about 3.5 dB above the plan's line. Each attempt below was run with
+the noise bench at tt on the schematic.
+
+| Attempt | Change | Followers and sinks | Total |
+|---|---|---|---|
+| 1 | Followers 500 um wide (bb_block bench, baseband figure) | 0.3 dB over the plan's line | not run |
+| 2 | Followers 1000 um wide, L = 0.5 um | -152.0 dBc/Hz | -148.5 dBc/Hz |
+| 3 | Followers 2 x 1000 um in parallel | -152.0 dBc/Hz | -148.6 dBc/Hz |
+| 4 | Followers at L = 1 um | -150.5 dBc/Hz | -147.8 dBc/Hz |
+| 5 | Sink degeneration doubled to 28 ohm | -152.2 dBc/Hz | -148.6 dBc/Hz |
+
+Width does not help because the followers are in weak inversion, where gm only follows the
+current. The remaining lever is follower current, and the supply row (40 mW at tt) leaves about
+1.6 mA for it, worth about 0.6 dB. Attempts 2 to 5 used the ideal 25% fundamental for the wanted
+sideband; the noise bench now takes the measured window fundamental from the path-gain runs,
+which puts the first-cut design at -147.7 dBc/Hz.

@@ -101,7 +101,10 @@ run that covers it. A second reading of the plan added cases S1 and S2. No limit
      - The mismatch and model benches put a differential DC on I, then on Q, in the LO
        transient, and take each path's gain and phase from the f_LO fundamental of RFP - RFN.
      - mismatch and model benches (benches/pathgain.py); tests/test_harness.py::
-       test_fundamental_known_answer and test_path_errors_gain_and_phase
+       test_fundamental_known_answer and test_path_errors_gain_and_phase. The case held: in the
+       30 samples of the sign-off run at ss_cold the gate pulse widths give a worst gain
+       mismatch of 1.96% where the RF node gives 2.66%, and single samples differ by up to 1.25
+       points
    * - S2
      - A sequencer that resets test, rstb and loen to 0 and waits for start holds the divider in
        reset and every LO phase off in normal use, and no planned row sees it.

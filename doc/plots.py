@@ -1,4 +1,4 @@
-"""Draw the datasheet plots from a chain run at tt (make plots)."""
+"""Draw the datasheet plots from a chain run at tt (make plots, or give the run folder)."""
 
 import sys
 from pathlib import Path
@@ -52,7 +52,8 @@ def lo_plot(folder, target):
 
 
 def main():
-    folder = ROOT / "build" / "signoff" / "recqmod.sim.chain" / "spec" / "chain" / "tt"
+    default = ROOT / "build" / "signoff" / "recqmod.sim.chain" / "spec" / "chain" / "tt"
+    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else default
     spectrum_plot(folder, ROOT / "doc" / "rfout_spectrum_tt.png")
     lo_plot(folder, ROOT / "doc" / "lo_phases_tt.png")
 

@@ -19,7 +19,34 @@ Baluns", section 3.1.
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Run |
+|---|---|---|---|---|---|---|
+| Single sideband (function) | at least 30 dB | 55.9 | 41.2 | 53.9 | 60.9 | chain |
+| Image rejection | at least 30 dBc | 62.2 | 48.2 | 59.4 | 68.2 | chain |
+| Wanted sideband | at least -10 dBm | -7.09 | -8.64 | -9.53 | -6.75 | chain |
+| Counter-IM3 | at most -40 dBc | -56.9 | -48.2 | -53.9 | -60.9 | chain |
+| Detector step | at least 50 mV | 385 | 364 | 360 | 377 | chain |
+| LO start-up | at most 20 ns | 0.76 | 0.91 | 0.91 | 0.70 | chain |
+| Supply power | at most 40 mW | 39.2 | | | | chain |
+| Model against transistors | at most 1 dB | 0.01 | 0.24 | 0.03 | 0.06 | model |
+| Output noise at f_LO +/- 31 MHz | at most -150 dBc/Hz | -147.7 (unmet) | | | | noise |
+
+| Mismatch row, 30 fixed-seed samples at ss_cold | Limit | Worst sample | Run |
+|---|---|---|---|
+| LO quadrature skew | at most 2.5 deg | 0.89 deg | mismatch |
+| I/Q path gain mismatch | at most 4% | 2.66% | mismatch |
+| Follower pair offset | at most 2.5 mV | 0.72 mV | mismatch |
+| Image rejection from the sample's errors | at least 30 dBc | 37.6 dBc | mismatch |
+| LO leakage from the sample's offsets | at most -30 dBc | -42.1 dBc | mismatch |
+
+Every figure is from the schematic (no block is drawn or extracted yet), in `signoff run` on
+commit 0172777, whose circuits and benches are the ones committed here, with the benches named in
+the last column. The noise
+figure is an estimate from .noise runs combined by the model, because ngspice has no periodic
+noise analysis. The image rejection row asks for the extracted core; it is met on the schematic
+and stays open until follower_quad and mixer_switches are drawn. The noise row is unmet and
+listed in signoff/pending with its reason. The sequencer, its flow and the DC test deck are not
+built yet.
 
 ## Use
 

@@ -66,8 +66,8 @@ run that covers it. A second reading of the plan added cases S1 and S2. No limit
      - Wastes the test mode
      - The master latch is transparent while the divider clock is low, and STEP rests low. The
        sequencer's step output resets low.
-     - lo_block bench (test-mode run from reset); the sequencer bench and dctest deck are not
-       built yet and stand in signoff/pending
+     - lo_block bench (test-mode run from reset, run by make blocks and not by signoff run);
+       the sequencer bench and dctest deck are not built yet and stand in signoff/pending
    * - DR8
      - Pairs sized with Avt = 3.4 mV um reach 2.07 mV at 3 sigma, because the kit scales the
        coefficient with geometry.
@@ -90,8 +90,9 @@ run that covers it. A second reading of the plan added cases S1 and S2. No limit
        out of headroom at ff_hot.
      - Product clips, no row fails
      - The LTE condition and the sink headroom are design rules of gm_cascode and follower_quad.
-     - bb_block and rf_block benches (headroom figures); the LTE multitone record through the
-       model is not built yet and stands in signoff/pending
+     - bb_block and rf_block benches (headroom figures, run by make blocks and not by signoff
+       run); the LTE multitone record through the model is not built yet and stands in
+       signoff/pending
    * - S1
      - At ss_cold the switches turn on near 1.05 V, above mid-supply, so the RF node holds the
        previous phase through the gap. Late LO90 and LO270 buffers then shift the real windows

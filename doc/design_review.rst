@@ -90,6 +90,8 @@ run that covers it. A second reading of the plan added cases S1 and S2. No limit
        out of headroom at ff_hot.
      - Product clips, no row fails
      - The LTE condition and the sink headroom are design rules of gm_cascode and follower_quad.
+       For a square-law pair the cut-off is at Vov_eff (1 + gm Rs / 2), a little under the
+       plan's form, which still leaves about 135 mV against a 91 mV gate peak at tt.
      - bb_block and rf_block benches (headroom figures, run by make blocks and not by signoff
        run); the LTE multitone record through the model is not built yet and stands in
        signoff/pending

@@ -1,8 +1,7 @@
 Recqmod chain transient, whole circuit on transistors
 .include spice/recqmod.spice
 
-.param fclk=1.4e9 fbb={1.4e9/256} tclk=10n ton=100n tdet=80n twin=300n
-.param twin_end={300n + 256/1.4e9} abb={0.1*sqrt(2)/2}
+.param fclk=1.4e9 fbb={1.4e9/256} tclk=10n ton=100n abb={0.1*sqrt(2)/2}
 
 * SUPPLY AND REFERENCE
 Vsupply vsup 0 pwl(0 0 5n {vdd})

@@ -38,9 +38,7 @@ XRCAS VCAS VGM VSS sky130_fd_pr__res_high_po w=2 l=8.3   $ 1.4k, VCAS = VGM + 0.
 XMCAS VGM VCAS GMD VSS sky130_fd_pr__nfet_01v8 w=55 l=0.15 nf=7 ad=7.98 as=9.12 pd=59.6 ps=68.2   $ cascode replica
 XMGM GMD VGM GMS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=16 ad=17.4 as=18.5 pd=126.6 ps=134.6   $ gm device replica
 XRGM GMS VSS VSS sky130_fd_pr__res_high_po w=12.73 l=0.5   $ 9x the degeneration
-* The gate bias resistors carry the RF node's switching kicks back to VGM, and
-* the replica diode rectifies them. The capacitor holds VGM.
-XCGM VGM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 1.8 pF
+XCGM VGM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 1.8 pF, VGM decoupling
 
 * DETECTOR BIAS
 XPDET VDETB VDETB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ half a detector device

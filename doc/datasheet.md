@@ -101,6 +101,8 @@ Supply power is 39.2 mW at tt, 32.5 mW at ss_cold, 33.8 mW at ss_hot and 47.0 mW
 
 ## Blocks
 
+The resistances, tank Q and ATB load below are from the block benches (make blocks, schematic).
+
 | Cell | Content |
 |---|---|
 | bb_rcfilter | 507 ohm res_high_po (2.85 um wide) and 6.6 pF MIM a side; 6.6 MHz with the 3 kohm source |

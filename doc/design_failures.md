@@ -33,6 +33,12 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Gate bias settling.** An 11 kohm gate bias with the 16 pF coupling capacitor settles in 0.9 us after power-up, longer than the chain transient. It is 2 kohm (32 ns).
 - **Detector sign.** An nMOS squaring pair with a load to VDD makes VDET fall with RF, while the detector row takes full scale minus muted. The pair is pMOS with its load to VSS.
 
+## Integration
+
+- **Transconductor bias start-up.** The first VGM replica ran at 42 uA and had to charge the two 16 pF coupling capacitors through the gate resistors. VGM sat at 0.30 V 120 ns after power-up, and the chain at tt gave -15 dBm with 27 mW of supply. A 5 pF capacitor added on VGM first, on the guess that the replica rectified switching kicks, made it worse (-21.7 dBm). The replica is now 1/9 of a half-circuit at 356 uA with 1.8 pF on VGM, and the chain gives -7.1 dBm.
+- **Follower DC.** With the first bias recipe the followers sat at 0.296 V and 2.34 mA at tt, because the narrow replicas fall in other model bins than the 1000 um devices. The VCMBB resistor is 15.6 kohm and the NBIAS reference runs at 133 uA, which gives 0.356 V and 2.53 mA.
+- **Noise contributors misread.** ngspice names MOSFET noise vectors onoise.m.PATH and resistor ones onoise_r.PATH, and the first noise bench read only the second form, so the MOSFETs were left out and the estimate read -152.4 dBc/Hz. The bench now takes every device total of either form, with a test on both.
+
 ## Output noise
 
 The noise row (at most -150 dBc/Hz at f_LO +/- 31 MHz, tt) is not met. The followers in the kit's

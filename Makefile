@@ -2,14 +2,14 @@ CONFIG := signoff/recqmod.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: sim check test signoff blocks corners lock plots
+.PHONY: sim check test signoff blocks corners lock plots layout
 
 # Chain transient at the typical corner
-sim:
+sim: layout
 	signoff sim $(CONFIG) chain --corner tt
 
 # Unit tests, then every sign-off configuration
-check: test signoff
+check: test layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -34,9 +34,62 @@ corners:
 		signoff sim $(CONFIG) chain --corner $$corner || exit 1; \
 	done
 
+# Block benches at the crossed corners, one run after another (not part of check)
+CROSSED := signoff/crossed.toml
+CROSSED_SUPPLY := ss_cold_hv ff_hot_lv ff_cold_hv
+CROSSED_RC := ss_cold_rlow ss_hot_rlow ff_hot_rhigh tt_rhigh tt_rlow
+CROSSED_SKEW := sf_cold_lv sf_cold_hv sf_hot_lv sf_hot_hv fs_cold_lv fs_cold_hv fs_hot_lv fs_hot_hv
+CROSSED_RUNS := $(CROSSED_SUPPLY:%=lo_block/%) $(CROSSED_SKEW:%=lo_block/%) \
+	$(CROSSED_SUPPLY:%=bb_block/%) $(CROSSED_RC:%=bb_block/%) \
+	$(CROSSED_SUPPLY:%=rf_block/%) $(CROSSED_RC:%=rf_block/%) \
+	$(addprefix bias_block/,tt ss_cold ss_hot ff_hot $(CROSSED_SUPPLY) $(CROSSED_RC) $(CROSSED_SKEW))
+
+.PHONY: crossed
+crossed:
+	@failed=0; \
+	for run in $(CROSSED_RUNS); do \
+		bench=$${run%/*}; corner=$${run#*/}; \
+		signoff sim $(CROSSED) $$bench --corner $$corner || failed=$$((failed + 1)); \
+		log=build/signoff/crossed.sim.$$bench/spec/$$bench/$$corner/run.log; \
+		if grep -q '^bench_failures' $$log && ! grep -q '^bench_failures = 0$$' $$log; then \
+			echo "$$bench $$corner: bench failures"; failed=$$((failed + 1)); \
+		fi; \
+	done; \
+	echo "crossed corners: $$failed failed runs"; \
+	test $$failed -eq 0
+
 lock:
 	signoff lock
 
-# Datasheet plots from the chain run at tt (run make sim first)
-plots:
+# Datasheet plots from the chain run at tt (run make sim first) and the layouts
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+plots: layout
 	$(PYTHON) doc/plots.py
+	$(KLAYOUT_PYTHON) doc/layout_plots.py
+
+# Drawn cells: layout/CELL.tcl draws build/layout/CELL.gds, Magic extracts it
+# flat and layout/fold.py folds the fingers into build/layout/CELL.spice.
+LAYOUT_CELLS := follower_quad mixer_switches
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+LAYOUT_RAW := $(LAYOUT_CELLS:%=build/layout/%.magic.spice)
+LAYOUT_NETLISTS := $(LAYOUT_CELLS:%=build/layout/%.spice)
+
+layout: $(LAYOUT_GDS) $(LAYOUT_NETLISTS)
+
+# Magic does not exit non-zero when a script stops on an error, so every
+# step is judged by the file it must write.
+$(LAYOUT_GDS): build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) $< </dev/null >build/layout/$*.draw.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.draw.log; echo "no $@"; exit 1; }
+
+$(LAYOUT_RAW): build/layout/%.magic.spice: build/layout/%.gds layout/extract.tcl
+	rm -f $@
+	CELL=$* $(MAGIC) layout/extract.tcl </dev/null >build/layout/$*.extract.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.extract.log; echo "no $@"; exit 1; }
+
+$(LAYOUT_NETLISTS): build/layout/%.spice: build/layout/%.magic.spice spice/%.spice layout/fold.py
+	$(PYTHON) layout/fold.py $< spice/$*.spice $@

@@ -36,6 +36,10 @@ RSQN src_qn bqn 3k
 XFILI bip bin fip fin 0 bb_rcfilter
 XFILQ bqp bqn fqp fqn 0 bb_rcfilter
 XFOL fip fin fqp fqn oip oin oqp oqn nbias vdd_fol 0 follower_quad
+XDIP oip vdd_fol sky130_fd_pr__model__parasitic__diode_pw2dn area=1034.55 perim=219.4
+XDIN oin vdd_fol sky130_fd_pr__model__parasitic__diode_pw2dn area=1034.55 perim=219.4
+XDQP oqp vdd_fol sky130_fd_pr__model__parasitic__diode_pw2dn area=1034.55 perim=219.4
+XDQN oqn vdd_fol sky130_fd_pr__model__parasitic__diode_pw2dn area=1034.55 perim=219.4
 XMIX oip oin oqp oqn rfp rfn lo0 lo90 lo180 lo270 0 mixer_switches
 XATB rfp rfn test atbp atbn vdd 0 atb_gate
 
@@ -73,10 +77,10 @@ set num_threads=1
 * rs at 9e-10, which leaves about 1e-12 ohm in series and stalls the transient
 * at LO edges in the slow corners. Setting rs to 900 ohm um^2 gives 0.7 ohm a
 * follower, which changes no result and lets the transient converge.
-altermod xfol.xdip:diodeint rs=900
-altermod xfol.xdin:diodeint rs=900
-altermod xfol.xdqp:diodeint rs=900
-altermod xfol.xdqn:diodeint rs=900
+altermod xdip:diodeint rs=900
+altermod xdin:diodeint rs=900
+altermod xdqp:diodeint rs=900
+altermod xdqn:diodeint rs=900
 set failed = 0
 
 * OPERATING POINT

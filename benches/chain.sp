@@ -43,6 +43,7 @@ Ratbn atbn vss 1meg
 Xdut vdd vss bbip bbin bbqp bbqn vcmbb iref clkp clkn rfout vdet test step rstb loen atbp atbn recqmod
 
 .save v(vsup) v(rfout) v(vdet) v(xdut.lo0) v(xdut.lo90) v(xdut.lo180) v(xdut.lo270) i(vsupply)
++ v(xdut.nbias) v(xdut.vgm) v(xdut.vcas)
 
 .control
 set num_threads=1
@@ -50,10 +51,10 @@ set wr_singlescale
 option noinit
 * The kit's pw2dn card leaves almost no series resistance at the um scale, and
 * the transient stalls at LO edges. Give the wells the 900 ohm um2 the card means.
-altermod xdut.xfollow.xdip:diodeint rs=900
-altermod xdut.xfollow.xdin:diodeint rs=900
-altermod xdut.xfollow.xdqp:diodeint rs=900
-altermod xdut.xfollow.xdqn:diodeint rs=900
+altermod xdut.xdip:diodeint rs=900
+altermod xdut.xdin:diodeint rs=900
+altermod xdut.xdqp:diodeint rs=900
+altermod xdut.xdqn:diodeint rs=900
 altermod xdut.xbias.xdcm:diodeint rs=900
 tran 5p 482.86n 0 5p
 meas tran isupply avg i(vsupply) from=300n to=482.857n
@@ -67,5 +68,6 @@ echo "det_step_mv = $&det_step_mv"
 echo "det_muted_v = $&det_muted"
 wrdata rfout.txt v(rfout)
 wrdata lo.txt v(xdut.lo0) v(xdut.lo90) v(xdut.lo180) v(xdut.lo270)
+wrdata bias.txt v(xdut.nbias) v(xdut.vgm) v(xdut.vcas)
 .endc
 .end

@@ -35,7 +35,7 @@ class Corner:
 # The kit's pw2dn card leaves almost no series resistance at the um scale, and the transient
 # stalls at LO edges, so every deck gives the wells the 900 ohm um2 that the card means.
 WELL_DIODES = [f"altermod xdut.{path}:diodeint rs=900" for path in
-               ("xfollow.xdip", "xfollow.xdin", "xfollow.xdqp", "xfollow.xdqn", "xbias.xdcm")]
+               ("xdip", "xdin", "xdqp", "xdqn", "xbias.xdcm")]
 
 
 def deck(corner, title, body, control):

@@ -27,7 +27,7 @@ WANTED = qmod.F_LO + qmod.F_BB
 GROUPS = (
     ("sources", ("onoise_rip", "onoise_rin", "onoise_rqp", "onoise_rqn")),
     ("filter", (".xfilter_",)),
-    ("followers", (".xfollow.",)),
+    ("followers", (".xfollow.", ".xdut.xdip.", ".xdut.xdin.", ".xdut.xdqp.", ".xdut.xdqn.")),
     ("switches", (".xmix.",)),
     ("transconductor", (".xgm.",)),
     ("tank", (".xtank.",)),

@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed against the specification before design work, by reading and hand
 calculation. Each finding below has its failing case, the fix now in the design, and the test or
-run that covers it. A second reading of the plan added cases S1 and S2. No limit was eased.
+run that covers it. A second reading of the plan added cases S1 and S2. The first cut was then
+reviewed from its netlists, benches and sign-off waveforms (R1 to R6), and the plan for the drawn
+core and the logic from the kit's Magic files and the landed netlists (R7 to R11). No limit was
+eased.
 
 .. list-table::
    :header-rows: 1
@@ -115,3 +118,95 @@ run that covers it. A second reading of the plan added cases S1 and S2. No limit
      - Reset, idle and done outputs are TEST = 0, RSTB = 1, LOEN = 1 with STEP at rest. The
        sequencer bench must check them after reset without a start and again after done.
      - Not built yet; the rule stands with the sequencer entry in signoff/pending
+
+Review of the first cut and of the drawn core
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The noise lines assumed a long-channel gamma. In the kit's models the followers and the
+       transconductor pair show channel noise near 4kT x 2 gm, so the estimate reads -147.7 dBc/Hz
+       against -150.
+     - Blocks output_noise
+     - None yet. The levers (a low-pass at the follower outputs, quieter sinks, a smaller filter
+       resistor with a larger capacitor, LO power moved to the followers) are weighed once the
+       whole specification is built. The filter resistor is already down to 0.25 kohm (see R2).
+     - noise bench, which prints each contributor group. The model test of the fold over the odd
+       LO harmonics comes with the follower-output low-pass and is not written yet
+   * - R2
+     - The schematic gave -9.53 dBm at ss_hot against -10 dBm, 0.47 dB of margin before drawing.
+     - Blocks wanted_power
+     - Filter corner near 9.4 MHz with 0.25 kohm of res_high_po and 49.5 um MIM capacitors a side.
+       The noise estimate at tt went from -147.73 to -147.79 dBc/Hz.
+     - chain at ss_hot on the extracted core
+   * - R3
+     - The chain's window was not settled at ss_cold. The bias came up after the muted detector
+       reading, the RF-node step reached the transconductor gates, and the LO bin there read -41
+       dBc where the settled circuit gives -76 dBc.
+     - False figures for function, image rejection and counter-IM3
+     - The pMOS reference runs at 60 uA from small IREF mirror devices, a weak-inverter start-up
+       pulls NBIAS up to about 0.5 V, and the gate-bias resistors are 1.16 kohm (19 ns).
+     - chain rows window_settled (settle_db at most 0.05 dB, every corner)
+   * - R4
+     - Extracted fingers merged with m, or left as copies, give a follower offset sigma ten times
+       too large or a thousand more devices.
+     - False pass or fail of the mismatch rows
+     - The drawn cells sign off on a folded extraction, one instance per schematic device with the
+       total w and nf, so each device keeps one mismatch draw.
+     - layout/fold.py, which fails on any m or on a count, w, nf or l that differs from the
+       schematic; tests/test_fold.py; the mismatch bench on the extracted core
+   * - R5
+     - Blocks may fail between the locked corners (the LO gap rests on the nMOS and pMOS edge
+       balance, and the follower DC on res_high_po against the transistor corner).
+     - Blocks may fail at crossed corners
+     - Each block bench was run once at the crossed corners that the ranges allow.
+     - make crossed, recorded in doc/crossed_corners.md
+   * - R6
+     - The transconductor bias loop had no start-up or stability figure, so a slow start would
+       only show as a weak tone.
+     - Start-up and stability not shown
+     - The chain prints the start-up of NBIAS, VGM and VCAS, and a block bench steps IREF.
+     - chain rows nbias_startup, vgm_startup and vcas_startup (at most 150 ns, every corner);
+       bias_block bench
+   * - R7
+     - Magic extracts no p-well to deep n-well diode, and the kit draws res_high_po only in five
+       widths, so LVS would fail and every bench line naming the diodes would void the run.
+     - Blocks LVS and every bench on the extracted core
+     - The diodes moved to the top level, sized from the drawn wells (1034.55 um2 and 219.4 um a
+       follower), beside Magic's linear overlap of 124 fF, because the kit's junction (321 fF at
+       tt) is the closer of the two. Each sink degeneration is 17 strips of 5.73 um.
+     - LVS of signoff/follower_quad.toml; the chain, model, noise and mismatch benches on the
+       extracted core
+   * - R8
+     - Magic's extraction leaves about 950 finger devices in the core, near 30 minutes a chain.
+     - Wastes the stage
+     - The folded extraction has the schematic's 84 devices and keeps every extracted capacitor.
+     - A chain run on the extracted core takes about 5.5 minutes at tt, against 5 on the
+       schematic
+   * - R9
+     - A 20% sigma test of the extraction fails about one time in three with equal sigmas.
+     - False fail, permanent with fixed seeds
+     - The extracted netlist's form is checked directly (instance count, w, nf, l, no m).
+     - layout/fold.py at build time; tests/test_fold.py
+   * - R10
+     - A fault patched into a drawn cell's schematic moves no figure, because the benches simulate
+       the extraction.
+     - Wastes the planted faults
+     - Circuit faults sit in lo_gate and power_det, which stay schematic. The layout fault
+       exchanges the LO90 pair's follower outputs in layout/mixer_switches.tcl.
+     - [[fault]] entries in signoff/recqmod.toml (lo_width_mismatch, detector_step_block) and
+       signoff/mixer_switches.toml (LVS)
+   * - R11
+     - A weak follower reads inside a single-ended window at the test bus.
+     - False pass of the DC test
+     - The DC test reads each pair differentially across opposite held states.
+     - Belongs to the DC test deck, which is not built yet and stands in signoff/pending
+

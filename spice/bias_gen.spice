@@ -1,14 +1,26 @@
 .subckt bias_gen IREF NBIAS VCMBB VGM VCAS VDETB VDD VSS
 
 * IREF INPUT
-XNREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 10 uA diode, long for match
-XNPMOS PREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 10 uA to the pMOS reference
-XNDET VDETB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 10 uA out of VDETB
+XNREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 10 uA diode, small gate for a fast start
+XNPMOS1 PREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 6 x 10 uA to the pMOS reference
+XNPMOS2 PREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNPMOS3 PREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNPMOS4 PREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNPMOS5 PREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNPMOS6 PREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNDET VDETB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 10 uA out of VDETB
 
 * PMOS MIRROR
 * Short pMOS at a low overdrive keeps the VCAS source in saturation with 0.3 V
-* across it at 1.62 V.
-XPREF PREF PREF VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 10 uA unit
+* across it at 1.62 V. The reference runs six units at 60 uA because PREF
+* carries about 2 pF of mirror gates, which 10 uA took 60 ns to pull down at
+* ss_cold.
+XPREF1 PREF PREF VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 10 uA unit
+XPREF2 PREF PREF VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPREF3 PREF PREF VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPREF4 PREF PREF VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPREF5 PREF PREF VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPREF6 PREF PREF VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPCM VCMBB PREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 25 uA, 2.5 units
 XPNB NBIAS PREF VDD VDD sky130_fd_pr__pfet_01v8 w=106.4 l=0.5 nf=13 ad=13.8 as=15.4 pd=119.7 ps=135.1   $ 133 uA, 13.3 units
 XPGM VCAS PREF VDD VDD sky130_fd_pr__pfet_01v8 w=284.8 l=0.5 nf=36 ad=41.3 as=42.5 pd=303.3 ps=312.2   $ 356 uA, 35.6 units
@@ -28,6 +40,14 @@ XRCM VCMS VSS VSS sky130_fd_pr__res_high_po w=1 l=48.8   $ 15.6k, the followers 
 XMNB NBIAS NBIAS NBS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=5 ad=7.25 as=8.7 pd=52.9 ps=63.48   $ 1/20 sink
 XRNB NBS VSS VSS sky130_fd_pr__res_high_po w=5 l=3   $ 20x sink degeneration
 XCNB NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF, common-mode filter
+
+* NBIAS START-UP
+* The mirror alone takes about 80 ns to charge the sink gates. While NBIAS is
+* under the threshold of the weak inverter, KICK is high and the follower pulls
+* NBIAS up; above it KICK falls and only the inverter's 1 uA remains.
+XKP KICK NBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, low threshold
+XKN KICK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ sets the threshold
+XKF VDD KICK NBIAS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ about 1 mA into 18 pF
 
 * TRANSCONDUCTOR BIAS
 * Replica of one half-circuit at 1/9 width with 9x degeneration, cascode

@@ -3,8 +3,8 @@
 * INPUT COUPLING AND GATE BIAS
 xcp RFP GP sky130_fd_pr__cap_mim_m3_1 w=90 l=90 ; 16 pF, 0.93 of the RF node on the gate
 xcn RFN GN sky130_fd_pr__cap_mim_m3_1 w=90 l=90 ; 16 pF, 0.93 of the RF node on the gate
-xrbp VGM GP VSS sky130_fd_pr__res_high_po w=1 l=6 ; 2k, gate settles in 32 ns after power-up
-xrbn VGM GN VSS sky130_fd_pr__res_high_po w=1 l=6 ; 2k, gate settles in 32 ns after power-up
+xrbp VGM GP VSS sky130_fd_pr__res_high_po w=1 l=2.4 ; 1.16k, 19 ns with the coupling capacitor
+xrbn VGM GN VSS sky130_fd_pr__res_high_po w=1 l=2.4 ; 1.16k, 19 ns with the coupling capacitor
 
 * TRANSCONDUCTOR PAIR
 * Each side is two halves of 540 um because ngspice picks the model bin from

@@ -16,12 +16,4 @@ XN180 RFN LO180 OIP VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15
 XP270 RFP LO270 OQP VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38   $ 11 ohm at tt, 16 at ss_cold
 XN270 RFN LO270 OQN VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38   $ 11 ohm at tt, 16 at ss_cold
 
-* ESTIMATED WIRE LOAD
-CWRP RFP VSS 20f
-CWRN RFN VSS 20f
-CW0 LO0 VSS 10f
-CW90 LO90 VSS 10f
-CW180 LO180 VSS 10f
-CW270 LO270 VSS 10f
-
 .ends mixer_switches

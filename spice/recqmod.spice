@@ -8,6 +8,16 @@ Xfollow FIP FIN FQP FQN OIP OIN OQP OQN NBIAS VDD VSS follower_quad
 Xmix OIP OIN OQP OQN RFP RFN LO0 LO90 LO180 LO270 VSS mixer_switches
 Xatb RFP RFN TEST ATBP ATBN VDD VSS atb_gate
 
+* FOLLOWER WELLS
+* Each follower's two p-wells sit on its output over the deep n-well on VDD.
+* Magic extracts no well diode, only a linear 124 fF of overlap, so the
+* junctions (321 fF at tt) are placed here from the drawn well area and the
+* overlap stays beside them.
+XDIP OIP VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1034.55 perim=219.4
+XDIN OIN VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1034.55 perim=219.4
+XDQP OQP VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1034.55 perim=219.4
+XDQN OQN VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1034.55 perim=219.4
+
 * RF
 Xgm RFP RFN VGM VCAS OUTP OUTN VSS gm_cascode
 Xtank OUTP OUTN VDD rf_tank

@@ -1,0 +1,61 @@
+"""Settling of bias nodes and of the RFOUT tones in the chain transient."""
+
+import numpy as np
+
+from . import qmod, spectrum
+from .spectrum import WaveformError
+
+
+def period_mean(time, value, period, step=None):
+    """Running mean of value over one period, on a uniform grid of centres.
+
+    The LO ripple on a bias node lasts a fraction of an LO period, so the start-up is judged on the
+    mean over each period rather than on the ripple's peaks.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 4:
+        raise WaveformError("waveform needs matching time and value vectors")
+    if np.any(np.diff(time) <= 0):
+        raise WaveformError("time is not strictly increasing")
+    if not np.all(np.isfinite(value)):
+        raise WaveformError("non-finite value")
+    if time[-1] - time[0] < 2 * period:
+        raise WaveformError("waveform is shorter than two periods")
+    step = period / 8 if step is None else step
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+    centres = np.arange(time[0] + period / 2, time[-1] - period / 2, step)
+    upper = np.interp(centres + period / 2, time, integral)
+    lower = np.interp(centres - period / 2, time, integral)
+    return centres, (upper - lower) / period
+
+
+def settling_time(time, value, final, tolerance=0.01):
+    """Time after which value stays within tolerance of final (a fraction of |final|)."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if final == 0:
+        raise WaveformError("the final value must not be zero")
+    outside = np.nonzero(np.abs(value - final) > tolerance * abs(final))[0]
+    if len(outside) == 0:
+        return float(time[0])
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise WaveformError("the waveform never settles within its record")
+    return float(time[last + 1])
+
+
+def bias_startup_ns(time, value, final_from, period=1 / qmod.F_LO, tolerance=0.01):
+    """Start-up time of a bias node, judged on its LO-period mean against its mean after final_from."""
+    centres, means = period_mean(time, value, period)
+    tail = means[centres >= final_from]
+    if len(tail) < 2:
+        raise WaveformError("no record after the start of the final value")
+    return settling_time(centres, means, float(np.mean(tail)), tolerance) * 1e9
+
+
+def window_drift_db(time, value, start, earlier=40e-9):
+    """How far the wanted sideband moves between its window and one that starts earlier."""
+    late = spectrum.chain_figures(spectrum.tone_amplitudes(time, value, start))["wanted_dbm"]
+    early = spectrum.chain_figures(spectrum.tone_amplitudes(time, value, start - earlier))["wanted_dbm"]
+    return abs(late - early)

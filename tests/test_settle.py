@@ -1,0 +1,80 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import qmod, settle
+from model.spectrum import WaveformError
+
+PERIOD = 1 / qmod.F_LO
+
+
+def exponential(tau, final=0.8, stop=400e-9, step=5e-12, ripple=0.0):
+    time = np.arange(0, stop, step)
+    value = final * (1 - np.exp(-time / tau)) + ripple * np.sin(2 * np.pi * 2 * qmod.F_LO * time)
+    return time, value
+
+
+def test_exponential_settles_at_ln100_tau():
+    time, value = exponential(20e-9)
+    assert settle.bias_startup_ns(time, value, 300e-9) == pytest.approx(20 * math.log(100), abs=0.5)
+
+
+def test_twice_the_time_constant_takes_twice_as_long():
+    fast = settle.bias_startup_ns(*exponential(10e-9), 300e-9)
+    slow = settle.bias_startup_ns(*exponential(20e-9), 300e-9)
+    assert slow / fast == pytest.approx(2, rel=0.05)
+
+
+def test_ripple_within_a_period_is_averaged_out():
+    time, value = exponential(20e-9, ripple=0.05)
+    assert settle.bias_startup_ns(time, value, 300e-9) == pytest.approx(20 * math.log(100), abs=0.5)
+
+
+def test_falling_node_settles_too():
+    time = np.arange(0, 400e-9, 5e-12)
+    value = 1.2 + 0.6 * np.exp(-time / 20e-9)
+    assert settle.bias_startup_ns(time, value, 300e-9) == pytest.approx(20 * math.log(0.6 / 0.012), abs=0.5)
+
+
+def test_settling_time_reads_the_last_excursion():
+    time = np.arange(10) * 1.0
+    value = np.array([0, 1, 1, 1.5, 1, 1, 1, 1, 1, 1])
+    assert settle.settling_time(time, value, 1.0) == 4.0
+
+
+def test_never_settled_fails():
+    time = np.arange(10) * 1.0
+    with pytest.raises(WaveformError):
+        settle.settling_time(time, time, 5.0)
+
+
+def test_short_or_garbled_record_fails():
+    with pytest.raises(WaveformError):
+        settle.period_mean([0, 1e-12], [0, 1], PERIOD)
+    time, value = exponential(20e-9)
+    value[100] = np.nan
+    with pytest.raises(WaveformError):
+        settle.period_mean(time, value, PERIOD)
+    with pytest.raises(WaveformError):
+        settle.period_mean(time[::-1], value, PERIOD)
+
+
+def wanted_record(envelope_tau, start=300e-9):
+    time = np.arange(start - 50e-9, start + 1 / qmod.F_BB + 1e-9, 2e-12)
+    envelope = 0.1 * (1 - np.exp(-(time - 100e-9) / envelope_tau))
+    return time, envelope * np.cos(2 * np.pi * (qmod.F_LO + qmod.F_BB) * time)
+
+
+def test_settled_window_does_not_drift():
+    time = np.arange(250e-9, 300e-9 + 1 / qmod.F_BB + 1e-9, 2e-12)
+    value = 0.1 * np.cos(2 * np.pi * (qmod.F_LO + qmod.F_BB) * time)
+    assert settle.window_drift_db(time, value, 300e-9) < 1e-3
+
+
+def test_slow_envelope_drifts_between_windows():
+    fast = settle.window_drift_db(*wanted_record(10e-9), 300e-9)
+    slow = settle.window_drift_db(*wanted_record(60e-9), 300e-9)
+    assert fast < 0.01
+    assert slow > 0.05
+    assert slow > 10 * fast

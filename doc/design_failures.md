@@ -37,7 +37,13 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 - **Transconductor bias start-up.** The first VGM replica ran at 42 uA and had to charge the two 16 pF coupling capacitors through the gate resistors. VGM sat at 0.30 V 120 ns after power-up, and the chain at tt gave -15 dBm with 27 mW of supply. A 5 pF capacitor added on VGM first, on the guess that the replica rectified switching kicks, made it worse (-21.7 dBm). The replica is now 1/9 of a half-circuit at 356 uA with 1.8 pF on VGM, and the chain gives -7.1 dBm.
 - **Follower DC.** With the first bias recipe the followers sat at 0.296 V and 2.34 mA at tt, because the narrow replicas fall in other model bins than the 1000 um devices. The VCMBB resistor is 15.6 kohm and the NBIAS reference runs at 133 uA, which gives 0.356 V and 2.53 mA.
+- **Unsettled window at ss_cold.** The chain's figures at ss_cold were read while the bias was still settling. The pMOS reference gate (PREF, about 2 pF of mirror gates) was pulled down by 10 uA and took about 60 ns, NBIAS then took another 80 ns to charge the 18 pF of sink gates at 133 uA, and the followers switched on during the muted detector reading. The resulting RF-node step reached the transconductor gates through the 16 pF capacitors and recovered through 2 kohm with a tail near 50 ns. The wanted sideband moved by 0.18 dB between the window and one 40 ns earlier, and the LO bin there read -41 dBc where the settled circuit gives -67 dBc. The reference now runs six units (60 uA) from smaller IREF mirror devices (1/2 um, so the IREF node charges fast), a weak-inverter start-up pulls NBIAS up until it crosses about 0.5 V, and the gate-bias resistors are 1.16 kohm (19 ns). The chain now prints the window drift (settle_db) and the start-up time of NBIAS, VGM and VCAS, each a row.
+- **Start-up order.** A first NBIAS kick fired before VCMBB had come up, so the sinks pulled the follower outputs and the RF node to ground and dragged VGM down to 0.08 V through the coupling capacitors. Speeding up IREF and PREF first, so that VCMBB leads NBIAS, fixed it.
+- **IREF mirror at short length.** Moving the IREF mirror to 2/1 um for speed cut the reference by 4% at ss_cold through channel-length modulation (PREF sits 0.8 V below the IREF diode's drain). The devices are 1/2 um, which keeps the gate area small and the error near 1.5%.
+- **Wanted power margin at ss_hot.** The schematic gave -9.53 dBm at ss_hot against -10 dBm, too little before drawing. A first fix with 48 um filter capacitors (corner near 9.4 MHz) gave -8.75 dBm at ss_hot on the extracted core, but the noise estimate at tt went from -147.73 to -147.62 dBc/Hz: the larger filter impedance at 31 MHz lets more of the follower noise through, and the source noise passed at 31 MHz rises with the corner. The on-chip resistor is now 0.25 kohm with 49.5 um capacitors (the same corner), which halves the filter resistor noise and its spread with the resistor corner. That gives -147.79 dBc/Hz at tt (noise bench, extracted core); the chain figures are in the datasheet.
 - **Noise contributors misread.** ngspice names MOSFET noise vectors onoise.m.PATH and resistor ones onoise_r.PATH, and the first noise bench read only the second form, so the MOSFETs were left out and the estimate read -152.4 dBc/Hz. The bench now takes every device total of either form, with a test on both.
+
+
 
 ## Output noise
 
@@ -59,3 +65,15 @@ current. The remaining lever is follower current, and the supply row (40 mW at t
 1.6 mA for it, worth about 0.6 dB. Attempts 2 to 5 used the ideal 25% fundamental for the wanted
 sideband; the noise bench now takes the measured window fundamental from the path-gain runs,
 which puts the first-cut design at -147.7 dBc/Hz.
+
+## Drawn core
+
+- **Well diodes and extraction.** Magic extracts no p-well to deep n-well diode, only a linear overlap capacitance (0.12 fF/um2, 124 fF a follower), so LVS would have found four diodes against none and every bench line naming them would have failed on the extracted netlist. The diodes moved to the top level, sized from the drawn wells (1034.55 um2 and 219.4 um a follower). The kit's junction gives 321 fF at tt, so keeping it beside Magic's overlap (445 fF in all) is closer than Magic's 124 fF alone.
+- **Sink degeneration in generator strips.** A 100 um wide res_high_po has no generator form. Each sink now has 17 strips of 5.73 x 2.91 um (238 ohm each, 14 ohm in parallel), the same 35 mV as before, so the bias replica needed no change.
+- **Hierarchical extraction lost the coupling.** Extracting the hierarchy booked every coupling across a cell boundary to the substrate (OIP to VDD 0 fF against 299 fF). The extraction flattens the cell first.
+- **Via errors at the generator's strips.** The generator's source and drain strips are 0.23 um of metal 1, narrower than a via1, which gave 6,656 via.5a errors. The metal is widened to 0.26 um around each via column.
+- **Split sink source.** The P sink halves sit at both ends of the row and each fed only its own resistor group, so TIP came out as two nets. A metal 3 tie joins them.
+- **Vias missing from the GDS.** Via areas under 0.26 um produce no cut in Magic's GDS, and `gds write` only reports the count of problems. LVS then found 35 nets against 11. Vias are at least 0.26 um.
+- **Unbalanced RF nodes.** RFN first ran 0.4 um from the LO bars, which gave 4.66 fF of LO coupling against 3.28 fF on RFP. Grounded tracks on both sides of the RF pair give both 3.10 fF.
+- **Switch ports.** The switch cell's labels were not ports, so its extracted subcircuit had none and the fold could not match it to the schematic. Each label is now a port numbered in the schematic's order.
+- **Strict number parsing.** The fold step first read "w=1o" as 1. Its parser now fails on any malformed number.

@@ -153,7 +153,8 @@ Review of the first cut and of the drawn core
        dBc where the settled circuit gives -76 dBc.
      - False figures for function, image rejection and counter-IM3
      - The pMOS reference runs at 60 uA from small IREF mirror devices, a weak-inverter start-up
-       pulls NBIAS up to about 0.5 V, and the gate-bias resistors are 1.16 kohm (19 ns).
+       pulls NBIAS up to about 0.1 V short of its final level, and the gate-bias resistors are
+       1.16 kohm (19 ns).
      - chain rows window_settled (settle_db at most 0.05 dB, every corner)
    * - R4
      - Extracted fingers merged with m, or left as copies, give a follower offset sigma ten times

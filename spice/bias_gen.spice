@@ -44,7 +44,9 @@ XCNB NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF, common-mode filt
 * NBIAS START-UP
 * The mirror alone takes about 80 ns to charge the sink gates. While NBIAS is
 * under the threshold of the weak inverter, KICK is high and the follower pulls
-* NBIAS up; above it KICK falls and only the inverter's 1 uA remains.
+* NBIAS up; above it KICK falls and under 1 uA remains in the inverter. The
+* threshold sits about 0.1 V under NBIAS's final level (tt, ss, ff, sf and fs
+* checked), so the mirror always finishes the charge.
 XKP KICK NBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, low threshold
 XKN KICK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ sets the threshold
 XKF VDD KICK NBIAS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ about 1 mA into 18 pF

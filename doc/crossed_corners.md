@@ -63,7 +63,7 @@ with LOEN low are within 50 mV of their rails.
 | fs_hot_hv | 87.4 to 87.6 | 88.5 to 88.6 | 1.43 | -0.061 | 46, 50 | 0.71 | 5.16 | pass |
 
 Every LO crossing keeps a positive gap. The smallest is 1.43 deg at fs_hot_hv (fast nMOS, slow
-pMOS), below the 1.95 deg of ff_hot. A dc sweep of one 100 um switch with its source at 0.30 to
+pMOS), below the 1.95 deg of ff_hot. A one-off dc sweep (not committed) of one 100 um switch with its source at 0.30 to
 0.40 V, at ff_hot, ff_cold_hv and fs_hot_hv, gives under 1/100 of its conductance at a 1.62 V gate
 when the gate is at 0.9 V, so the gap at 0.9 V is a conservative reading of the overlap. The
 narrowest pulses (75.8 deg at sf_cold_lv) are close to those of ss_cold (76.0 deg), and the
@@ -164,8 +164,8 @@ its final level under the start-up kick and settles from above, and it overshoot
 about 3% at every corner. The VGM overshoot is not ringing.
 The IREF step moves VCMBB by about 20 mV, the follower outputs and the RF nodes follow through
 the baseband filters, and the 16 pF coupling capacitors carry that onto the gates and VGM, which
-moves by only 2 mV itself. With the RF nodes held at 0.35 V through 25 ohm instead, VGM shows no
-overshoot and settles in 88 to 125 ns (tt, ss_cold, ff_hot and ff_hot_rhigh).
+moves by only 2 mV itself. In a variant of the bench with the RF nodes held at 0.35 V through
+25 ohm instead (run once, not committed), VGM shows no overshoot and settles in 88 to 125 ns (tt, ss_cold, ff_hot and ff_hot_rhigh).
 
 The transconductor current that bias_gen sets runs from 2.88 mA at ss_cold to 3.49 mA at ff_hot,
 a wider spread than the rf_block replica (3.14 to 3.33 mA), which is fed from an ideal current.

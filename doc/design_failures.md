@@ -37,13 +37,16 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 - **Transconductor bias start-up.** The first VGM replica ran at 42 uA and had to charge the two 16 pF coupling capacitors through the gate resistors. VGM sat at 0.30 V 120 ns after power-up, and the chain at tt gave -15 dBm with 27 mW of supply. A 5 pF capacitor added on VGM first, on the guess that the replica rectified switching kicks, made it worse (-21.7 dBm). The replica is now 1/9 of a half-circuit at 356 uA with 1.8 pF on VGM, and the chain gives -7.1 dBm.
 - **Follower DC.** With the first bias recipe the followers sat at 0.296 V and 2.34 mA at tt, because the narrow replicas fall in other model bins than the 1000 um devices. The VCMBB resistor is 15.6 kohm and the NBIAS reference runs at 133 uA, which gives 0.356 V and 2.53 mA.
-- **Unsettled window at ss_cold.** The chain's figures at ss_cold were read while the bias was still settling. The pMOS reference gate (PREF, about 2 pF of mirror gates) was pulled down by 10 uA and took about 60 ns, NBIAS then took another 80 ns to charge the 18 pF of sink gates at 133 uA, and the followers switched on during the muted detector reading. The resulting RF-node step reached the transconductor gates through the 16 pF capacitors and recovered through 2 kohm with a tail near 50 ns. The wanted sideband moved by 0.18 dB between the window and one 40 ns earlier, and the LO bin there read -41 dBc where the settled circuit gives -67 dBc. The reference now runs six units (60 uA) from smaller IREF mirror devices (1/2 um, so the IREF node charges fast), a weak-inverter start-up pulls NBIAS up until it crosses about 0.5 V, and the gate-bias resistors are 1.16 kohm (19 ns). The chain now prints the window drift (settle_db) and the start-up time of NBIAS, VGM and VCAS, each a row.
+- **Unsettled window at ss_cold.** The chain's figures at ss_cold were read while the bias was still settling. The pMOS reference gate (PREF, about 2 pF of mirror gates) was pulled down by 10 uA and took about 60 ns, NBIAS then took another 80 ns to charge the 18 pF of sink gates at 133 uA, and the followers switched on during the muted detector reading. The resulting RF-node step reached the transconductor gates through the 16 pF capacitors and recovered through 2 kohm with a tail near 50 ns. The wanted sideband moved by 0.18 dB between the window and one 40 ns earlier, and the LO bin there read -41 dBc where the settled circuit gives -76 dBc. The reference now runs six units (60 uA) from smaller IREF mirror devices (1/2 um, so the IREF node charges fast), a weak-inverter start-up pulls NBIAS up until it is about 0.1 V short of its final level, and the gate-bias resistors are 1.16 kohm (19 ns). The chain now prints the window drift (settle_db) and the start-up time of NBIAS, VGM and VCAS, each a row.
 - **Start-up order.** A first NBIAS kick fired before VCMBB had come up, so the sinks pulled the follower outputs and the RF node to ground and dragged VGM down to 0.08 V through the coupling capacitors. Speeding up IREF and PREF first, so that VCMBB leads NBIAS, fixed it.
 - **IREF mirror at short length.** Moving the IREF mirror to 2/1 um for speed cut the reference by 4% at ss_cold through channel-length modulation (PREF sits 0.8 V below the IREF diode's drain). The devices are 1/2 um, which keeps the gate area small and the error near 1.5%.
 - **Wanted power margin at ss_hot.** The schematic gave -9.53 dBm at ss_hot against -10 dBm, too little before drawing. A first fix with 48 um filter capacitors (corner near 9.4 MHz) gave -8.75 dBm at ss_hot on the extracted core, but the noise estimate at tt went from -147.73 to -147.62 dBc/Hz: the larger filter impedance at 31 MHz lets more of the follower noise through, and the source noise passed at 31 MHz rises with the corner. The on-chip resistor is now 0.25 kohm with 49.5 um capacitors (the same corner), which halves the filter resistor noise and its spread with the resistor corner. That gives -147.79 dBc/Hz at tt (noise bench, extracted core); the chain figures are in the datasheet.
 - **Noise contributors misread.** ngspice names MOSFET noise vectors onoise.m.PATH and resistor ones onoise_r.PATH, and the first noise bench read only the second form, so the MOSFETs were left out and the estimate read -152.4 dBc/Hz. The bench now takes every device total of either form, with a test on both.
 
 
+
+- **Bias bench checks skipped.** ngspice's `if` does not expand a vector name built as `before_{$node}`, so the bias bench's steadiness checks were skipped with only a "checkvalid" warning. Each check now copies the value into a plain vector first, and tests/test_bias_block.py runs the control block on known waveforms.
+- **IREF step read during start-up.** With the IREF step at 500 ns, VGM was still drifting by more than 1% of the step at ss_hot, because the follower outputs, which reach VGM through the coupling capacitors, settle with the 3 kohm sources and the filter capacitors. The step is at 800 ns, and the bench fails a run where VGM or NBIAS moves by more than 1% of its step in the 100 ns before it.
 
 ## Output noise
 

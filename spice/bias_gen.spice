@@ -35,8 +35,6 @@ XRCM VCMS VSS VSS sky130_fd_pr__res_high_po w=1 l=48.8   $ 15.6k, the followers 
 * FOLLOWER SINK REFERENCE
 * 1/20 of a sink with 20 times its degeneration, run at 133 uA because the
 * five-finger replica falls in another model bin; that gives 2.5 mA a sink at tt.
-* The four sink gates load NBIAS with about 17 pF, which 133 uA slews up in
-* under 100 ns.
 XMNB NBIAS NBIAS NBS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=5 ad=7.25 as=8.7 pd=52.9 ps=63.48   $ 1/20 sink
 XRNB NBS VSS VSS sky130_fd_pr__res_high_po w=5 l=3   $ 20x sink degeneration
 XCNB NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF, common-mode filter

@@ -142,8 +142,8 @@ shorted dummy at each end. The sinks sit in the same columns as their followers,
 n-well, with 17 strips of 5.73 um res_high_po a sink. The follower wells (1034.55 um2 and 219.4 um
 a follower) are junctions of the top level, because Magic extracts only their linear overlap
 (124 fF a follower). The switches sit in one row, P0 N0 N90 P90 P180 N180 N270 P270, with RFP and
-RFN between grounded tracks and each LO label at the middle of its own bar. The extraction puts
-about 600 fF on each follower output (124 fF of it the well overlap), 105 fF on each RF node and
+RFN between grounded tracks and each LO label at the middle of its own bar. Magic's extraction in
+make layout puts about 600 fF on each follower output (124 fF of it the well overlap), 105 fF on each RF node and
 30 fF on each LO line, in place of in-cell estimates of 20, 20 and 10 fF; the top-level estimates
 between blocks stay. A chain run on the extracted core takes about 5.5 minutes of one core at tt,
 against 5 on the schematic.
@@ -163,7 +163,10 @@ their figures are in doc/crossed_corners.md.
 
 ## Blocks
 
-The resistances, tank Q and ATB load below are from the block benches (make blocks, schematic).
+The switch resistance and the tank's loaded Q below are from the bb_block and rf_block runs of
+the crossed-corner sweep (signoff sim of signoff/crossed.toml on the circuits committed here,
+schematic): 10.7 ohm at tt, and a loaded Q of 2.48 to 2.82 at tt with the resistors and
+capacitors at either end.
 
 | Cell | Content |
 |---|---|
@@ -174,10 +177,10 @@ The resistances, tank Q and ATB load below are from the block benches (make bloc
 | lo_gate | NAND3 and a three-stage buffer a phase, 26/96 um final driver |
 | bias_gen | IREF mirrors into a six-unit pMOS reference; replica follower over 15.6 kohm for VCMBB; 1/20 sink replica for NBIAS with a start-up follower; 1/9 half-circuit replica for VGM and VCAS; pMOS diode for VDETB |
 | gm_cascode | 16 pF coupling, 1.16 kohm gate bias, 2 x 540 um nfet_01v8 at L = 0.15 um a side with 5 ohm degeneration, 495 um cascodes, 3.2 mA a side |
-| rf_tank | 2 x 18.4 nH with the series R for Q = 8, MIM tuning, loaded Q 2.5 to 2.8 |
+| rf_tank | 2 x 18.4 nH with the series R for Q = 8, MIM tuning, loaded Q 2.48 to 2.82 |
 | rf_balun | 10 pF MIM DC blocks, lattice of 34.8 nH (Q = 8) and 1.47 pF |
 | power_det | pMOS squaring pair on 50 fF taps, 16 kohm load, 20 kohm and 1 pF smoothing |
-| atb_gate | CMOS pass gates W = 1 um, 1 fF on each RF node when off |
+| atb_gate | CMOS pass gates W = 1 um, L = 0.15 um, sized for under 5 fF on each RF node |
 
 ## Plots
 

@@ -14,11 +14,19 @@ check: test layout signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each log printed whole when its run ends.
+# recqmod holds most of the work, so it starts first and the others fill idle cores.
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(filter signoff/recqmod.toml,$(CONFIGS)) \
+	$(filter-out signoff/recqmod.toml,$(CONFIGS)))
+
 signoff:
-	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@$(MAKE) --no-print-directory -k -j $(words $(SIGNOFF_RUNS)) --output-sync=target $(SIGNOFF_RUNS)
+
+.PHONY: $(SIGNOFF_RUNS)
+$(SIGNOFF_RUNS): signoff-%:
+	@echo "== signoff run signoff/$*.toml"
+	@start=$$(date +%s); status=0; signoff run signoff/$*.toml || status=$$?; \
+	echo "== signoff/$*.toml: exit $$status after $$(( $$(date +%s) - start )) s"; exit $$status
 
 # Block benches at every corner
 blocks:

@@ -10,9 +10,11 @@ Xatb RFP RFN TEST ATBP ATBN VDD VSS atb_gate
 
 * FOLLOWER WELLS
 * Each follower's two p-wells sit on its output over the deep n-well on VDD.
-* Magic extracts no well diode, only a linear 124 fF of overlap, so the
-* junctions (321 fF at tt) are placed here from the drawn well area and the
-* overlap stays beside them.
+* Magic extracts no well diode, so the junction is placed here from the drawn
+* well area (321 fF at tt). The extraction also books the same junction as a
+* linear 124 fF of overlap, and both are kept: the node then carries 124 fF
+* more than the silicon, which errs toward less wanted power and slower RF-node
+* settling, where Magic's figure alone would be 197 fF light.
 XDIP OIP VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1034.55 perim=219.4
 XDIN OIN VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1034.55 perim=219.4
 XDQP OQP VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1034.55 perim=219.4

@@ -173,3 +173,27 @@ def test_level_extremes_come_from_either_state(low, high):
     assert figures["level_min_v"] == pytest.approx(min(outputs["oqp"], outputs["oqn"]) - 0.2, abs=1e-6)
     assert figures["level_max_v"] == pytest.approx(max(outputs["oqp"], outputs["oqn"]) + 0.2, abs=1e-6)
     assert len(failures) == 4
+
+
+# LEVEL WINDOW
+@pytest.mark.parametrize("shift", [-0.10, 0.10])
+def test_levels_of_the_crossed_corners_pass(shift):
+    table = record()
+    table["atbp"] += shift
+    table["atbn"] += shift
+    _, failures = dctest.judge(table, VDD)
+    assert failures == []
+
+
+@pytest.mark.parametrize("shift, edge", [(-0.13, "low"), (0.13, "high")])
+def test_levels_past_either_edge_fail_on_the_outer_pins(shift, edge):
+    table = record()
+    table["atbp"] += shift
+    table["atbn"] += shift
+    figures, failures = dctest.judge(table, VDD)
+    assert len(failures) == 4
+    assert all("outside the window" in failure for failure in failures)
+    if edge == "low":
+        assert figures["level_min_v"] < dctest.LEVEL_WINDOW[0] < figures["level_max_v"]
+    else:
+        assert figures["level_min_v"] < dctest.LEVEL_WINDOW[1] < figures["level_max_v"]

@@ -34,9 +34,14 @@ XDQP oqp vdd_fol sky130_fd_pr__model__parasitic__diode_pw2dn area=1034.55 perim=
 XDQN oqn vdd_fol sky130_fd_pr__model__parasitic__diode_pw2dn area=1034.55 perim=219.4
 
 * TRANSCONDUCTOR ON VGM AND VCAS
-* LO0 is held on, so the RF nodes sit on the I follower outputs through one
-* switch pair and the coupling capacitors charge as they do in the chain.
-Xmix oip oin oqp oqn rfp rfn vdd 0 0 0 0 mixer_switches
+* The RF nodes are held at 0.35 V through 25 ohm with every LO phase low. The
+* IREF step moves VCMBB, and with the switches on the follower outputs carry
+* that step through the coupling capacitors onto VGM, which hides the loop's
+* own response behind a step of its own size.
+Xmix oip oin oqp oqn rfp rfn 0 0 0 0 0 mixer_switches
+Vhold hold 0 pwl(0 0 5n 0.35)
+Rholdp hold rfp 25
+Rholdn hold rfn 25
 Xgm rfp rfn vgm vcas gop gon 0 gm_cascode
 Vgmp outp gop 0
 Vgmn outn gon 0
@@ -66,7 +71,8 @@ altermod xbias.xdcm:diodeint rs=900
 * The loop moves by a few millivolts for the 5% step, so the 1% band of the
 * step is tens of microvolts. Tight tolerances keep the solver error below it.
 option reltol=1e-5 vntol=1e-8 abstol=1e-13
-save v(vgm) v(vcas) v(nbias) v(vcmbb) v(iref) i(vgmp) i(vgmn) i(vfollow)
+save v(vgm) v(vcas) v(nbias) v(vcmbb) v(iref) v(vdd) v(oip) v(oin) v(oqp) v(oqn)
+save i(vgmp) i(vgmn) i(vfollow)
 tran 0.1n 1400n 0 0.5n
 
 let failed = 0
@@ -92,6 +98,24 @@ meas tran fol_current avg i(vfollow) from=780n to=800n
 if gm_current <= 0 or fol_current <= 0
   let failed = failed + 1
 end
+
+* HEADROOM AND FOLLOWER LEVEL
+let supply_v = -1
+meas tran supply_v avg v(vdd) from=780n to=800n
+let follower_sum = 0
+let lowest = supply_v
+foreach node oip oin oqp oqn
+  let level_{$node} = -1
+  meas tran level_{$node} avg v($node) from=780n to=800n
+  let lowest = min(lowest, level_{$node})
+  let follower_sum = follower_sum + level_{$node}
+end
+if lowest <= 0
+  let failed = failed + 1
+end
+let follower_v = follower_sum/4
+let pgm_vds_v = supply_v - before_vcas
+let vcas_over_vgm_v = before_vcas - before_vgm
 
 * START-UP
 * The start-up time is the end of the last sample span outside the 1% band
@@ -187,6 +211,9 @@ foreach node vgm nbias
   let value = 1e9*settle_{$node}
   echo "{$node}_settle_ns = $&value"
 end
+echo "follower_v = $&follower_v"
+echo "pgm_vds_v = $&pgm_vds_v"
+echo "vcas_over_vgm_v = $&vcas_over_vgm_v"
 let gm_current_ma = 1e3*gm_current
 let sink_current_ma = 1e3*fol_current/4
 echo "gm_current_ma = $&gm_current_ma"

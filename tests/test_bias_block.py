@@ -37,11 +37,15 @@ def stepped(time, before, after, peak, back, start=800e-9, rise=10e-9):
     return value
 
 
-def run(tmp_path, waves):
+STEADY = {"vdd": 1.8, "oip": 0.36, "oin": 0.34, "oqp": 0.37, "oqn": 0.33}
+
+
+def run(tmp_path, waves, steady=STEADY):
     time = np.concatenate((np.arange(0, 800e-9, 0.5e-9), np.arange(800e-9, 1400.01e-9, 0.5e-9)))
     lines = ["Known waveforms for the bias block measures"]
     for node, shape in waves.items():
         lines.append(pwl(node, node, time, shape(time)))
+    lines += [f"V{node} {node} 0 {level}" for node, level in steady.items()]
     lines += ["Viref iref 0 10u", "Igm 0 gm_node 3.2m", "Vgmp gm_node 0 0",
               "Vgmn gmn_node 0 0", "Rgmn gmn_node 0 1k",
               "Ifol 0 fol_node 10m", "Vfollow fol_node 0 0",
@@ -91,6 +95,9 @@ def test_known_step_responses_in_both_directions(tmp_path):
     assert figures["nbias_settle_ns"] == pytest.approx(100, abs=0.3)
     assert figures["gm_current_ma"] == pytest.approx(3.2, rel=1e-3)
     assert figures["sink_current_ma"] == pytest.approx(2.5, rel=1e-3)
+    assert figures["follower_v"] == pytest.approx(0.35, abs=1e-6)
+    assert figures["pgm_vds_v"] == pytest.approx(0.6, abs=1e-4)
+    assert figures["vcas_over_vgm_v"] == pytest.approx(0.5, abs=1e-4)
     assert figures["bench_failures"] == 0
 
 
@@ -104,4 +111,10 @@ def test_a_missing_node_fails(tmp_path):
     waves = dict(KNOWN)
     del waves["nbias"]
     result, figures = run(tmp_path, waves)
+    assert figures.get("bench_failures", 1) > 0 or result.returncode != 0 or "error" in result.stdout.lower()
+
+
+def test_a_missing_follower_output_fails(tmp_path):
+    steady = {node: level for node, level in STEADY.items() if node != "oqn"}
+    result, figures = run(tmp_path, KNOWN, steady)
     assert figures.get("bench_failures", 1) > 0 or result.returncode != 0 or "error" in result.stdout.lower()

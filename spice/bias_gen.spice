@@ -11,8 +11,9 @@ XNPMOS6 PREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 p
 XNDET VDETB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 10 uA out of VDETB
 
 * PMOS MIRROR
-* Short pMOS at a low overdrive keeps the VCAS source in saturation with 0.3 V
-* across it at 1.62 V. The reference runs six units at 60 uA because PREF
+* Short pMOS at a low overdrive keeps the VCAS source in saturation with 0.23 V
+* across it at 1.62 V (bias_block at ss_cold, against a Vdsat of 0.12 V). The
+* reference runs six units at 60 uA because PREF
 * carries about 2 pF of mirror gates, which 10 uA took 60 ns to pull down at
 * ss_cold.
 XPREF1 PREF PREF VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 10 uA unit
@@ -27,10 +28,13 @@ XPGM VCAS PREF VDD VDD sky130_fd_pr__pfet_01v8 w=284.8 l=0.5 nf=36 ad=41.3 as=42
 
 * BASEBAND COMMON MODE
 * Replica follower at 1/100 of a follower's width and current, body on source
-* in its own p-well, over 0.35 V of res_high_po, so the followers sit at 0.35 V.
+* in its own p-well, over res_high_po. With the switches open the followers
+* sit at 0.367 V at tt and 0.345 to 0.419 V over the locked corners
+* (bias_block). The level follows the poly corner, down to 0.289 V at
+* ss_cold_rlow and up to 0.453 V at ff_hot_rhigh.
 XMCM VCMBB VCMBB VCMS VCMS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 1/100 follower
 XDCM VCMS VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=26   $ replica p-well
-XRCM VCMS VSS VSS sky130_fd_pr__res_high_po w=1 l=48.8   $ 15.6k, the followers at 0.35 V
+XRCM VCMS VSS VSS sky130_fd_pr__res_high_po w=1 l=48.8   $ 15.6k, sets the follower level
 
 * FOLLOWER SINK REFERENCE
 * 1/20 of a sink with 20 times its degeneration, run at 133 uA because the
@@ -54,7 +58,7 @@ XKF VDD KICK NBIAS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 p
 * included so that its main device sees the pair's Vds. VGM charges the two
 * 16 pF coupling capacitors through the gate resistors at power-up, and the
 * 356 uA of the replica does it in about 60 ns.
-XRCAS VCAS VGM VSS sky130_fd_pr__res_high_po w=2 l=9.96   $ 1.7k, VCAS = VGM + 0.6 V
+XRCAS VCAS VGM VSS sky130_fd_pr__res_high_po w=2 l=9.96   $ 1.7k, VCAS 0.56 to 0.67 V over VGM
 XMCAS VGM VCAS GMD VSS sky130_fd_pr__nfet_g5v0d10v5 w=111 l=0.5 nf=11 ad=30.3 as=30.3 pd=127 ps=127   $ cascode replica
 XMGM GMD VGM GMS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=16 ad=17.4 as=18.5 pd=126.6 ps=134.6   $ gm device replica
 XRGM GMS VSS VSS sky130_fd_pr__res_high_po w=12.73 l=0.5   $ 9x the degeneration

@@ -16,7 +16,8 @@ The bb_block runs placed the follower well diodes at the first cut's area (1250 
 the benches now take the drawn area (1034.55 um2), which was not rerun across the sweep. The
 rf_block and bias_block runs were made again on the committed circuits, with the thick-oxide
 cascodes. The lo_phase_gap_crossed row of signoff/crossed.toml holds the LO gap at every
-LO crossing in CI.
+LO crossing in CI. The dc_test_crossed row holds the DC test at the five resistor and
+capacitor crossings in CI.
 
 ## Corners
 
@@ -25,11 +26,11 @@ LO crossing in CI.
 | ss_cold_hv | ss | 1.98 | -20 | high | all |
 | ff_hot_lv | ff | 1.62 | 85 | low | all |
 | ff_cold_hv | ff | 1.98 | -20 | low | all |
-| ss_cold_rlow | ss | 1.62 | -20 | low | bb_block, rf_block, bias_block |
-| ss_hot_rlow | ss | 1.62 | 85 | low | bb_block, rf_block, bias_block |
-| ff_hot_rhigh | ff | 1.98 | 85 | high | bb_block, rf_block, bias_block |
-| tt_rhigh | tt | 1.8 | 27 | high | bb_block, rf_block, bias_block |
-| tt_rlow | tt | 1.8 | 27 | low | bb_block, rf_block, bias_block |
+| ss_cold_rlow | ss | 1.62 | -20 | low | bb_block, rf_block, bias_block, dctest |
+| ss_hot_rlow | ss | 1.62 | 85 | low | bb_block, rf_block, bias_block, dctest |
+| ff_hot_rhigh | ff | 1.98 | 85 | high | bb_block, rf_block, bias_block, dctest |
+| tt_rhigh | tt | 1.8 | 27 | high | bb_block, rf_block, bias_block, dctest |
+| tt_rlow | tt | 1.8 | 27 | low | bb_block, rf_block, bias_block, dctest |
 | sf and fs at cold_lv, cold_hv, hot_lv, hot_hv | sf, fs | 1.62, 1.98 | -20, 85 | typical | lo_block, bias_block |
 
 The LO cells hold no kit resistor or capacitor, so the resistor and capacitor crossings do not
@@ -126,51 +127,95 @@ The transconductor holds its LTE margin at every crossing, with the least (130 m
 made again after the cascodes became thick-oxide devices and the tank was retuned to 710 MHz at
 tt (signoff sim of signoff/crossed.toml rf_block at the twelve corners in one run).
 
+## DC test
+
+benches/dctest_bench.py runs the whole circuit with the LO clock stopped and the test sequencer in
+d_cosim, and the tester reads both ATB pins at the end of each held state with 10 uA drawn from
+each. The single-ended levels follow the follower DC, which follows the poly corner through
+VCMBB. At ss_cold_rlow the lowest reading was 0.252 V, under the old 0.27 V edge of the level
+window, and at ff_hot_rhigh the highest was 0.467 V, over its 0.45 V edge, although the
+differential readings were good at both. The level window is now 0.22 to 0.50 V, 30 mV beyond
+the spread below, and the screening rests on the differential readings (within 5 mV of 95 mV for
+q0 - q2 and of -57 mV for q1 - q3), the drift of each held level and the all-off drop. Both
+planted defects are caught by these (an open switch by its drift and its differential reading, a
+weak follower by its differential reading), not by the level window.
+
+| Corner | Netlist | Least level (V) | Greatest level (V) | q0 - q2 (mV) | q1 - q3 (mV) | All-off drop (mV) | Greatest drift (mV) | failures |
+|---|---|---|---|---|---|---|---|---|
+| tt (locked) | extracted | 0.331 | 0.380 | 96.8 | -58.1 | 71.3 | 0.64 | 0 |
+| ss_cold (locked) | extracted | 0.339 | 0.386 | 94.1 | -56.5 | 62.9 | 0.83 | 0 |
+| ss_hot (locked) | extracted | 0.372 | 0.418 | 92.6 | -55.6 | 62.2 | 1.01 | 0 |
+| ff_hot (locked) | extracted | 0.311 | 0.359 | 97.3 | -58.4 | 80.6 | 0.54 | 0 |
+| ss_cold_rlow | schematic | 0.252 | 0.299 | 95.5 | -57.3 | 80.1 | 0.48 | 0 |
+| ss_hot_rlow | schematic | 0.277 | 0.324 | 94.5 | -56.7 | 79.5 | 0.63 | 0 |
+| ff_hot_rhigh | schematic | 0.418 | 0.467 | 97.5 | -58.5 | 64.7 | 0.84 | 0 |
+| tt_rhigh | schematic | 0.378 | 0.426 | 96.6 | -58.0 | 64.2 | 0.77 | 0 |
+| tt_rlow | schematic | 0.281 | 0.329 | 96.9 | -58.1 | 80.8 | 0.46 | 0 |
+
+The locked corners come from `signoff sim signoff/recqmod.toml dctest --corner NAME` and the
+crossings from `signoff sim signoff/crossed.toml dctest --corner NAME`, each at the 1 ns time
+step. Every reading at 1 ns agrees with a run at 0.2 ns to 0.01 mV at tt and ss_cold.
+
 ## Bias loop
 
 benches/bias_block.sp runs bias_gen with its real loads: the four follower sinks on NBIAS (the
 followers fed from VCMBB through the 3 kohm sources and the filters, with their well diodes
-outside follower_quad), gm_cascode on VGM and VCAS with its RF nodes on the I follower outputs
-through one switch pair held on, rf_tank and power_det. The supply ramps in 5 ns with IREF, and
-IREF steps from 10 to 10.5 uA at 800 ns with a 2 ns edge. A start-up time is the last exit from
-1% of the node's final level, counted from the start of the ramp. Settling after the step is the
-last exit from a band of 1% of the step, counted from the start of the IREF edge, and overshoot
-is the largest excursion past the new level in percent of the step. The bench fails a run when
-VGM or NBIAS moves by more than 1% of its step between 700 and 800 ns, because the step would
-then read the start-up.
+outside follower_quad), gm_cascode on VGM and VCAS, rf_tank and power_det. The RF nodes are held
+at 0.35 V through 25 ohm with every LO phase low, so the switches stay open. The supply ramps in
+5 ns with IREF, and IREF steps from 10 to 10.5 uA at 800 ns with a 2 ns edge. A start-up time is
+the last exit from 1% of the node's final level, counted from the start of the ramp. Settling
+after the step is the last exit from a band of 1% of the step, counted from the start of the IREF
+edge, and overshoot is the largest excursion past the new level in percent of the step. The bench
+fails a run when VGM or NBIAS moves by more than 1% of its step between 700 and 800 ns, because
+the step would then read the start-up.
 
-| Corner | VGM (V) | VGM, VCAS, NBIAS start-up (ns) | VGM step (mV) | VGM overshoot (%) | VGM settling (ns) | NBIAS step (mV) | NBIAS overshoot (%) | NBIAS settling (ns) | Pair current (mA) | Sink current (mA) | bench_failures |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt (locked) | 0.709 | 98, 102, 71 | 1.82 | 92 | 195 | 5.11 | 3.2 | 69 | 3.06 | 2.50 | 0 |
-| ss_cold (locked) | 0.769 | 121, 121, 74 | 1.63 | 101 | 228 | 4.86 | 3.2 | 73 | 2.80 | 2.38 | 0 |
-| ss_hot (locked) | 0.697 | 100, 106, 76 | 2.03 | 92 | 237 | 5.68 | 2.9 | 77 | 2.91 | 2.49 | 0 |
-| ff_hot (locked) | 0.649 | 79, 86, 70 | 1.63 | 103 | 171 | 5.28 | 2.9 | 66 | 3.31 | 2.59 | 0 |
-| ss_cold_hv | 0.773 | 110, 114, 72 | 1.93 | 91 | 222 | 5.15 | 3.6 | 72 | 3.06 | 2.55 | 0 |
-| ff_hot_lv | 0.647 | 85, 91, 71 | 1.56 | 102 | 174 | 5.12 | 2.8 | 67 | 3.09 | 2.46 | 0 |
-| ff_cold_hv | 0.715 | 90, 95, 67 | 0.97 | 145 | 166 | 4.54 | 3.3 | 62 | 3.20 | 2.50 | 0 |
-| ss_cold_rlow | 0.774 | 109, 111, 69 | 1.75 | 70 | 153 | 4.32 | 2.8 | 62 | 2.89 | 2.34 | 0 |
-| ss_hot_rlow | 0.702 | 96, 99, 71 | 2.27 | 60 | 159 | 5.10 | 2.5 | 66 | 3.01 | 2.45 | 0 |
-| ff_hot_rhigh | 0.638 | 80, 92, 76 | 1.68 | 130 | 251 | 5.90 | 3.5 | 78 | 3.25 | 2.64 | 0 |
-| tt_rhigh | 0.706 | 99, 106, 74 | 1.79 | 106 | 235 | 5.39 | 3.5 | 75 | 3.02 | 2.52 | 0 |
-| tt_rlow | 0.713 | 95, 98, 69 | 1.85 | 77 | 159 | 4.82 | 2.9 | 64 | 3.10 | 2.48 | 0 |
-| sf_cold_lv | 0.705 | 104, 107, 71 | 1.58 | 93 | 191 | 4.55 | 3.2 | 67 | 2.91 | 2.40 | 0 |
-| sf_cold_hv | 0.707 | 94, 99, 69 | 1.72 | 93 | 188 | 4.87 | 3.5 | 67 | 3.17 | 2.57 | 0 |
-| sf_hot_lv | 0.625 | 85, 93, 73 | 2.12 | 79 | 198 | 5.38 | 2.9 | 71 | 3.04 | 2.51 | 0 |
-| sf_hot_hv | 0.629 | 78, 88, 73 | 2.30 | 77 | 195 | 5.63 | 3.1 | 71 | 3.27 | 2.65 | 0 |
-| fs_cold_lv | 0.785 | 118, 119, 72 | 1.33 | 117 | 198 | 4.65 | 3.2 | 68 | 2.82 | 2.33 | 0 |
-| fs_cold_hv | 0.787 | 109, 111, 70 | 1.46 | 111 | 194 | 4.84 | 3.5 | 67 | 3.06 | 2.48 | 0 |
-| fs_hot_lv | 0.706 | 99, 104, 73 | 1.86 | 94 | 204 | 5.42 | 2.8 | 72 | 2.95 | 2.45 | 0 |
-| fs_hot_hv | 0.709 | 92, 98, 73 | 2.03 | 90 | 200 | 5.60 | 3.0 | 71 | 3.17 | 2.58 | 0 |
+The RF nodes are held because the IREF step also moves VCMBB by about 20 mV. With one switch
+pair on, as the bench had it before, the follower outputs carried that step through the 16 pF
+coupling capacitors onto VGM, whose own step is only 1 to 2 mV. The overshoot then read 92 to
+145%, which was VCMBB's step and not the replica loop, and a loop that rang at half its step
+would have passed the old 150% limit. With the RF nodes held, VGM answers the step without
+overshoot at every corner, and bias_vgm_step_overshoot is held at 10% like NBIAS's.
 
-The loop starts within 121 ns at every corner, slowest at ss_cold. At tt NBIAS rises past its
-final level under the start-up kick and settles from above, and it overshoots its step by about
-3% at every corner. These runs were made again after the cascode change, in one run of the
-twenty corners. The VGM overshoot is not ringing.
-The IREF step moves VCMBB by about 20 mV, the follower outputs and the RF nodes follow through
-the baseband filters, and the 16 pF coupling capacitors carry that onto the gates and VGM, which
-moves by only 2 mV itself. In a variant of the bench with the RF nodes held at 0.35 V through
-25 ohm instead (run once on the circuits before the cascode change, not committed), VGM showed no overshoot and settled in 88 to 125 ns (tt, ss_cold, ff_hot and ff_hot_rhigh).
+The follower level is the mean of the four outputs with the switches open. The PGM drop is
+the supply less VCAS, across the pMOS source of the transconductor replica.
+
+| Corner | VGM (V) | VGM, VCAS, NBIAS start-up (ns) | VGM step (mV) | VGM overshoot (%) | VGM settling (ns) | NBIAS step (mV) | NBIAS overshoot (%) | NBIAS settling (ns) | Pair current (mA) | Sink current (mA) | Follower level (V) | PGM drop (V) | VCAS over VGM (V) | bench_failures |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt (locked) | 0.709 | 122, 117, 72 | 1.82 | 0.0 | 106 | 5.11 | 3.3 | 69 | 3.06 | 2.50 | 0.367 | 0.487 | 0.600 | 0 |
+| ss_cold (locked) | 0.769 | 144, 135, 75 | 1.63 | 0.0 | 120 | 4.86 | 3.4 | 73 | 2.80 | 2.38 | 0.380 | 0.230 | 0.617 | 0 |
+| ss_hot (locked) | 0.697 | 142, 130, 77 | 2.03 | 0.0 | 131 | 5.68 | 3.0 | 77 | 2.91 | 2.49 | 0.419 | 0.246 | 0.673 | 0 |
+| ff_hot (locked) | 0.649 | 103, 99, 71 | 1.63 | 0.0 | 91 | 5.28 | 2.9 | 66 | 3.31 | 2.59 | 0.345 | 0.768 | 0.560 | 0 |
+| tt (locked, extracted) | 0.709 | 122, 117, 74 | 1.82 | 0.0 | 106 | 5.11 | 4.0 | 73 | 3.06 | 2.50 | 0.367 | 0.487 | 0.600 | 0 |
+| ss_cold (locked, extracted) | 0.769 | 144, 135, 77 | 1.63 | 0.0 | 120 | 4.86 | 4.1 | 78 | 2.80 | 2.38 | 0.380 | 0.230 | 0.617 | 0 |
+| ss_hot (locked, extracted) | 0.697 | 142, 130, 79 | 2.03 | 0.0 | 131 | 5.68 | 3.7 | 82 | 2.91 | 2.49 | 0.419 | 0.246 | 0.673 | 0 |
+| ff_hot (locked, extracted) | 0.649 | 103, 99, 73 | 1.63 | 0.0 | 91 | 5.28 | 3.5 | 70 | 3.31 | 2.59 | 0.345 | 0.768 | 0.560 | 0 |
+| ss_cold_hv | 0.773 | 139, 133, 73 | 1.93 | 0.0 | 118 | 5.15 | 3.7 | 72 | 3.06 | 2.55 | 0.408 | 0.534 | 0.670 | 0 |
+| ff_hot_lv | 0.647 | 107, 103, 72 | 1.56 | 0.0 | 94 | 5.12 | 2.8 | 66 | 3.09 | 2.46 | 0.325 | 0.442 | 0.528 | 0 |
+| ff_cold_hv | 0.715 | 101, 100, 67 | 0.97 | 0.0 | 76 | 4.54 | 3.4 | 62 | 3.20 | 2.50 | 0.316 | 0.745 | 0.517 | 0 |
+| ss_cold_rlow | 0.774 | 112, 112, 70 | 1.75 | 0.0 | 85 | 4.32 | 2.9 | 62 | 2.89 | 2.34 | 0.289 | 0.366 | 0.477 | 0 |
+| ss_hot_rlow | 0.702 | 110, 108, 72 | 2.27 | 0.0 | 93 | 5.10 | 2.5 | 65 | 3.01 | 2.45 | 0.319 | 0.394 | 0.521 | 0 |
+| ff_hot_rhigh | 0.638 | 134, 122, 76 | 1.68 | 0.0 | 129 | 5.90 | 3.6 | 77 | 3.25 | 2.64 | 0.453 | 0.606 | 0.733 | 0 |
+| tt_rhigh | 0.706 | 139, 129, 75 | 1.79 | 0.0 | 125 | 5.39 | 3.6 | 75 | 3.02 | 2.52 | 0.415 | 0.415 | 0.675 | 0 |
+| tt_rlow | 0.713 | 107, 105, 70 | 1.85 | 0.0 | 88 | 4.82 | 3.0 | 63 | 3.10 | 2.48 | 0.316 | 0.566 | 0.518 | 0 |
+| sf_cold_lv | 0.705 | 122, 117, 71 | 1.58 | 0.0 | 102 | 4.55 | 3.4 | 67 | 2.91 | 2.40 | 0.339 | 0.349 | 0.563 | 0 |
+| sf_cold_hv | 0.707 | 117, 112, 70 | 1.72 | 0.0 | 99 | 4.87 | 3.6 | 67 | 3.17 | 2.57 | 0.366 | 0.661 | 0.608 | 0 |
+| sf_hot_lv | 0.625 | 119, 111, 74 | 2.12 | 0.0 | 112 | 5.38 | 3.0 | 71 | 3.04 | 2.51 | 0.375 | 0.375 | 0.616 | 0 |
+| sf_hot_hv | 0.629 | 116, 108, 74 | 2.30 | 0.0 | 110 | 5.63 | 3.1 | 71 | 3.27 | 2.65 | 0.400 | 0.692 | 0.656 | 0 |
+| fs_cold_lv | 0.785 | 130, 126, 73 | 1.33 | 0.0 | 101 | 4.65 | 3.3 | 68 | 2.82 | 2.33 | 0.338 | 0.287 | 0.545 | 0 |
+| fs_cold_hv | 0.787 | 125, 122, 71 | 1.46 | 0.0 | 99 | 4.84 | 3.5 | 67 | 3.06 | 2.48 | 0.362 | 0.604 | 0.586 | 0 |
+| fs_hot_lv | 0.706 | 127, 121, 74 | 1.86 | 0.0 | 113 | 5.42 | 2.9 | 71 | 2.95 | 2.45 | 0.373 | 0.313 | 0.597 | 0 |
+| fs_hot_hv | 0.709 | 124, 118, 74 | 2.03 | 0.0 | 110 | 5.60 | 3.1 | 71 | 3.17 | 2.58 | 0.396 | 0.631 | 0.636 | 0 |
+
+Every run passed its own checks. The rows come from one run of the twenty corners in
+signoff/crossed.toml, on the schematics, one run after another (about 5 s each). The rows marked
+extracted come from signoff/recqmod.toml at the locked corners, which simulates the extraction of
+follower_quad and mixer_switches (21 to 27 s each). On the extraction NBIAS starts, overshoots
+and settles a little later (up to 4.1% and 82 ns). VGM settles within 131 ns of the edge
+(ss_hot) and NBIAS within 82 ns. VGM's start-up in this bench is up to 144 ns (ss_cold), against
+121 ns when the bench held one switch pair on. The chain's own start-up rows are measured in the
+chain, with the switches running.
 
 The transconductor current that bias_gen sets runs from 2.80 mA at ss_cold to 3.31 mA at ff_hot,
 a wider spread than the rf_block replica (3.14 to 3.22 mA), which is fed from an ideal current.
-The VGM overshoot peaks at 145% at ff_cold_hv, where VGM's own step is least (0.97 mV).
+The PGM drop is least at ss_cold (0.230 V, against a Vdsat of 0.12 V from an operating point of
+the same bench), and VCAS sits 0.477 V (ss_cold_rlow) to 0.733 V (ff_hot_rhigh) over VGM.

@@ -32,10 +32,12 @@ rsp sp rfp 25
 rsn sn rfn 25
 
 * BLOCKS
+* The tank coil's coupling is a parameter, so that a row can hold the low end.
+.param coupling=0.7
 xgm rfp rfn vgm vcas gop gon 0 gm_cascode
 vmp outp gop 0
 vmn outn gon 0
-xtank outp outn vdd rf_tank
+xtank outp outn vdd rf_tank coupling={coupling}
 xbal outp outn rfout 0 rf_balun
 xdet outp outn vdetb vdet vddd 0 power_det
 

@@ -61,10 +61,11 @@ crossed:
 lock:
 	signoff lock
 
-# LTE-like record through the model at ff_hot and ss_cold (not part of check)
+# LTE-like multitone on transistors against the model at tt and ff_hot, about
+# 2 hours on 2 cores (not part of check)
 lte: layout
-	signoff sim $(CONFIG) lte --corner ff_hot,ss_cold -j 2 --out build/lte
-	$(PYTHON) doc/records.py lte build/lte/spec/lte/ff_hot/command.log build/lte/spec/lte/ss_cold/command.log
+	signoff sim $(CONFIG) lte --corner tt,ff_hot -j 2 --out build/lte
+	$(PYTHON) doc/records.py lte build/lte/spec/lte/tt/command.log build/lte/spec/lte/ff_hot/command.log
 
 # Mismatch bench at ss_cold with more fixed-seed samples than CI, about 50 minutes on 3 cores
 MISMATCH_SAMPLES ?= 100

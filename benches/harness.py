@@ -5,6 +5,10 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
+from model import qmod, spectrum
+
 ROOT = Path(__file__).resolve().parent.parent
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eEinfINFna]+)\s*$")
 
@@ -77,25 +81,52 @@ def read_values(text, names):
     return found
 
 
-def run_ngspice(corner, name, text, names, timeout=3000):
-    """Run one deck in the corner's folder and return the named values it printed."""
-    path = corner.folder / f"{name}.sp"
-    path.write_text(text)
-    log = corner.folder / f"{name}.log"
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{name}: ngspice did not finish in {timeout} s") from error
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exit {result.returncode}, see {log}")
-    for line in (result.stdout + result.stderr).splitlines():
+class Run:
+    """One ngspice process on a deck in the corner's folder, started at once and read by finish."""
+
+    def __init__(self, corner, name, text, timeout=3000):
+        self.name = name
+        self.timeout = timeout
+        self.log = corner.folder / f"{name}.log"
+        path = corner.folder / f"{name}.sp"
+        path.write_text(text)
+        self.stdout = corner.folder / f"{name}.stdout"
+        with open(self.stdout, "w") as handle:
+            self.process = subprocess.Popen(["ngspice", "-b", path.name], cwd=corner.folder,
+                                            stdout=handle, stderr=subprocess.STDOUT, text=True)
+
+    def stop(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+
+    def finish(self, names):
+        """Wait for the run and return the named values it printed."""
+        try:
+            code = self.process.wait(timeout=self.timeout)
+        except subprocess.TimeoutExpired as error:
+            self.stop()
+            raise BenchError(f"{self.name}: ngspice did not finish in {self.timeout} s") from error
+        output = self.stdout.read_text()
+        self.log.write_text(output)
+        self.stdout.unlink()
+        if code != 0:
+            raise BenchError(f"{self.name}: ngspice exit {code}, see {self.log}")
+        check_output(self.name, output, self.log)
+        return read_values(output, names)
+
+
+def check_output(name, output, log):
+    for line in output.splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or " error:" in lowered or "no such vector" in lowered \
                 or "measure" in lowered and "failed" in lowered:
             raise BenchError(f"{name}: {line.strip()} (see {log})")
-    return read_values(result.stdout, names)
+
+
+def run_ngspice(corner, name, text, names, timeout=3000):
+    """Run one deck in the corner's folder and return the named values it printed."""
+    return Run(corner, name, text, timeout).finish(names)
 
 
 # STIMULUS
@@ -175,3 +206,194 @@ def read_raw(path):
 def loads():
     return "\n".join(["Rload rfout 0 50", "Cmeter vdet 0 10p", "Ratbp atbp vss 1meg",
                       "Ratbn atbn vss 1meg"])
+
+
+# BLOCK TABLES WITH LO0 HELD
+# One deck holds LO0 on through the test controls and takes the operating point, the gate and
+# tank ratios at the wanted tone, the drain common-mode impedance, the follower's DC transfer
+# with its sink Vds, and the transconductor's drain currents and cascode sources against a
+# differential gate voltage, at the cascode gate's own level and 20 mV either side.
+FOLLOWER_SPAN = 0.35
+FOLLOWER_STEP = 0.002
+GATE_SPAN = 0.8
+GATE_STEP = 0.004
+CASCODE_SHIFT = 0.02
+LOW_FREQUENCY = 1e3
+SINK = "XSIP"
+
+OP_NAMES = ["lo0_v", "lo90_v", "vgm_v", "vcmbb_v", "tank_dc_v", "bias_p_ma", "bias_n_ma",
+            "sink_vds_dc_mv", "sink_vdsat_mv"]
+AC_NAMES = ["gate_re", "gate_im", "tank_re", "tank_im"]
+CM_NAMES = ["cm_dc_re", "cm_dc_im", "cm_beat_re", "cm_beat_im", "cm_double_re", "cm_double_im"]
+
+
+def held_body():
+    return "\n".join([
+        supply(),
+        controls(test=1, step=0, rstb=0, loen=1),
+        clock(None),
+        baseband(ac=True),
+        loads(),
+        top_instance(),
+    ])
+
+
+def sink_geometry():
+    """The sink's w, l and nf from the follower_quad schematic, for its replica."""
+    text = (ROOT / "spice" / "follower_quad.spice").read_text()
+    for line in text.splitlines():
+        if line.split() and line.split()[0] == SINK:
+            fields = dict(re.findall(r"(\w+)=([\d.]+)", line))
+            try:
+                return {key: float(fields[key]) for key in ("w", "l", "nf", "ad", "as", "pd", "ps")}
+            except KeyError as error:
+                raise BenchError(f"{SINK} has no {error.args[0]}") from error
+    raise BenchError(f"no {SINK} in spice/follower_quad.spice")
+
+
+def tables_body():
+    size = sink_geometry()
+    replica = " ".join(f"{key}={value:g}" for key, value in size.items())
+    return "\n".join([
+        held_body(),
+
+        # Gate forcing for the transconductor sweep, open (1 Tohm) until the sweep
+        "Vgmdiff gmdiff 0 dc 0",
+        "Bforcep forcep 0 V = v(xdut.vgm) + v(gmdiff) / 2",
+        "Bforcen forcen 0 V = v(xdut.vgm) - v(gmdiff) / 2",
+        "Rforcep forcep xdut.xgm.gp 1e12",
+        "Rforcen forcen xdut.xgm.gn 1e12",
+
+        # Common-mode current into the pair's drains, off until its own ac run
+        "Icmp xdut.xgm.dp 0 dc 0 ac 0",
+        "Icmn xdut.xgm.dn 0 dc 0 ac 0",
+
+        # Cascode gate forcing for the sweeps at a shifted drain level, open until then
+        "Vcasforce casforce 0 dc 0",
+        "Rcasforce casforce xdut.vcas 1e12",
+
+        # Replica of one sink at the sink's own bias, for its Vdsat
+        "Bsinkg sinkg 0 V = v(xdut.nbias) - v(xdut.xfollow.tip)",
+        "Bsinkd sinkd 0 V = v(xdut.oip) - v(xdut.xfollow.tip)",
+        "Bsinkb sinkb 0 V = -v(xdut.xfollow.tip)",
+        f"Xsinkrep sinkd sinkg 0 sinkb sky130_fd_pr__nfet_01v8 {replica}",
+    ])
+
+
+def tables_control():
+    def echo(names):
+        return [f'echo "{name} = $&{name}"' for name in names]
+
+    return "\n".join([
+        "op",
+        "let lo0_v = v(xdut.lo0)",
+        "let lo90_v = v(xdut.lo90)",
+        "let vgm_v = v(xdut.vgm)",
+        "let vcmbb_v = v(vcmbb)",
+        "let tank_dc_v = v(xdut.outp)",
+        "let bias_p_ma = -1e3 * i(l.xdut.xtank.lp)",
+        "let bias_n_ma = 1e3 * i(l.xdut.xtank.ln)",
+        "let sink_vds_dc_mv = 1e3 * (v(xdut.oip) - v(xdut.xfollow.tip))",
+        "let sink_vdsat_mv = 1e3 * @m.xsinkrep.msky130_fd_pr__nfet_01v8[vdsat]",
+        "let vcas_v = v(xdut.vcas)",
+        *echo(OP_NAMES),
+        f"let vcas_high = vcas_v + {CASCODE_SHIFT}",
+        f"let vcas_low = vcas_v - {CASCODE_SHIFT}",
+        "set vcas_high = $&vcas_high",
+        "set vcas_low = $&vcas_low",
+        f"ac lin 1 {qmod.F_LO + qmod.F_BB} {qmod.F_LO + qmod.F_BB}",
+        "let rf = v(xdut.rfp) - v(xdut.rfn)",
+        "let gate = (v(xdut.xgm.gp) - v(xdut.xgm.gn)) / rf",
+        "let tank = (v(xdut.outp) - v(xdut.outn)) / rf",
+        "let gate_re = real(gate)", "let gate_im = imag(gate)",
+        "let tank_re = real(tank)", "let tank_im = imag(tank)",
+        *echo(AC_NAMES),
+
+        # Drain common-mode impedance: volts at DP and DN per ampere drawn from each
+        *[f"alter vac{side} ac = 0" for side in ("ip", "in", "qp", "qn")],
+        "alter icmp ac = 1",
+        "alter icmn ac = 1",
+        f"ac lin 1 {LOW_FREQUENCY} {LOW_FREQUENCY}",
+        "let common = (v(xdut.xgm.dp) + v(xdut.xgm.dn)) / 2",
+        "let cm_dc_re = real(common)", "let cm_dc_im = imag(common)",
+        *echo(CM_NAMES[:2]),
+        f"ac lin 1 {qmod.F_IMAGE_BEAT} {qmod.F_IMAGE_BEAT}",
+        "let common = (v(xdut.xgm.dp) + v(xdut.xgm.dn)) / 2",
+        "let cm_beat_re = real(common)", "let cm_beat_im = imag(common)",
+        *echo(CM_NAMES[2:4]),
+        f"ac lin 1 {qmod.F_WANTED_DOUBLE} {qmod.F_WANTED_DOUBLE}",
+        "let common = (v(xdut.xgm.dp) + v(xdut.xgm.dn)) / 2",
+        "let cm_double_re = real(common)", "let cm_double_im = imag(common)",
+        *echo(CM_NAMES[4:]),
+        "alter icmp ac = 0",
+        "alter icmn ac = 0",
+
+        f"dc vacip {-FOLLOWER_SPAN} {FOLLOWER_SPAN} {FOLLOWER_STEP}",
+        "let fol_out = v(xdut.oip)",
+        "let fol_sink = v(xdut.oip) - v(xdut.xfollow.tip)",
+        "wrdata follower.txt fol_out fol_sink",
+        "alter rforcep = 1e-3",
+        "alter rforcen = 1e-3",
+        f"dc vgmdiff {-GATE_SPAN} {GATE_SPAN} {GATE_STEP}",
+        "let drain_p = -i(l.xdut.xtank.lp)",
+        "let drain_n = i(l.xdut.xtank.ln)",
+        "let source_p = v(xdut.xgm.dp)",
+        "let source_n = v(xdut.xgm.dn)",
+        "let gate_p = v(xdut.xgm.gp) - v(xdut.vgm)",
+        "wrdata gm.txt drain_p drain_n source_p source_n gate_p",
+        "alter rcasforce = 1e-3",
+        "alter vcasforce dc = $vcas_high",
+        *shifted_sweep("high"),
+        "alter vcasforce dc = $vcas_low",
+        *shifted_sweep("low"),
+    ])
+
+
+def shifted_sweep(level):
+    return [
+        f"dc vgmdiff {-GATE_SPAN} {GATE_SPAN} {GATE_STEP}",
+        "let drain_p = -i(l.xdut.xtank.lp)",
+        "let drain_n = i(l.xdut.xtank.ln)",
+        "let source_p = v(xdut.xgm.dp)",
+        "let source_n = v(xdut.xgm.dn)",
+        f"wrdata gm_{level}.txt drain_p drain_n source_p source_n",
+    ]
+
+
+def check_sweep(axis, span, step, name):
+    expected = int(round(2 * span / step)) + 1
+    if len(axis) != expected or abs(axis[0] + span) > step / 10 or abs(axis[-1] - span) > step / 10:
+        raise BenchError(f"{name} sweep holds {len(axis)} points from {axis[0]} to {axis[-1]}")
+
+
+def measure_blocks(corner):
+    """Operating point, ratios and impedances, the follower table and the three gate sweeps."""
+    text = deck(corner, "Recqmod block tables, LO0 held", tables_body(), tables_control())
+    values = run_ngspice(corner, "block_tables", text, OP_NAMES + AC_NAMES + CM_NAMES)
+    if values["lo0_v"] < 0.9 * corner.vdd or values["lo90_v"] > 0.05:
+        raise BenchError(f"LO0 is not held alone: lo0 {values['lo0_v']}, lo90 {values['lo90_v']}")
+
+    follower = spectrum.read_wrdata(corner.folder / "follower.txt", columns=3)
+    check_sweep(follower[:, 0], FOLLOWER_SPAN, FOLLOWER_STEP, "follower")
+    gm = spectrum.read_wrdata(corner.folder / "gm.txt", columns=6)
+    check_sweep(gm[:, 0], GATE_SPAN, GATE_STEP, "transconductor")
+    forced = gm[:, 5] - gm[:, 0] / 2
+    if np.abs(forced).max() > 1e-3:
+        raise BenchError(f"gate forcing missed by {1e3 * np.abs(forced).max():.3f} mV")
+
+    shifted = []
+    for name in ("gm_high", "gm_low"):
+        table = spectrum.read_wrdata(corner.folder / f"{name}.txt", columns=5)
+        check_sweep(table[:, 0], GATE_SPAN, GATE_STEP, name)
+        shifted.append(table)
+
+    return {
+        "values": values,
+        "cm_impedance": [complex(values[f"cm_{name}_re"], values[f"cm_{name}_im"])
+                         for name in ("dc", "beat", "double")],
+        "gm_high": shifted[0], "gm_low": shifted[1],
+        "follower_in": follower[:, 0], "follower_out": follower[:, 1], "sink_vds": follower[:, 2],
+        "gm_vd": gm[:, 0], "gm_ip": gm[:, 1], "gm_in": gm[:, 2], "gm_dp": gm[:, 3], "gm_dn": gm[:, 4],
+        "gate": complex(values["gate_re"], values["gate_im"]),
+        "tank": complex(values["tank_re"], values["tank_im"]),
+    }

@@ -1,14 +1,16 @@
-"""LTE-like multitone through the model, with every block table simulated at the bench's corner.
+"""LTE-like multitone on transistors, and the same record through the model at the bench's corner.
 
-One deck holds LO0 on through the test controls and takes the operating point, the gate and
-tank ratios at the wanted tone, the follower's DC transfer with its sink Vds, and the
-transconductor's drain currents and cascode sources against a differential gate voltage.
-The path gain bench gives the filter pole and each path's RF-node fundamental.
+The whole circuit runs one period of a 16-tone record, and ACLR, the transconductor's drain
+currents, the cascode and sink voltages are read from that transient. The model takes its tables
+from block runs at the same corner: one deck holds LO0 on through the test controls and takes the
+operating point, the gate and tank ratios at the wanted tone, the follower's DC transfer with its
+sink Vds, and the transconductor's drain currents and cascode sources against a differential gate
+voltage. The path gain bench gives the filter pole and each path's RF-node fundamental.
 """
 
 import math
-import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -19,121 +21,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from model import lte, qmod, spectrum  # noqa: E402
 
 import harness  # noqa: E402
-import noise_bench  # noqa: E402
 import pathgain  # noqa: E402
 
-FOLLOWER_SPAN = 0.35
-FOLLOWER_STEP = 0.002
-GATE_SPAN = 0.8
-GATE_STEP = 0.004
-SINK = "XSIP"
-
-OP_NAMES = ["lo0_v", "lo90_v", "vgm_v", "vcmbb_v", "tank_dc_v", "bias_p_ma", "bias_n_ma",
-            "sink_vds_dc_mv", "sink_vdsat_mv"]
-AC_NAMES = ["gate_re", "gate_im", "tank_re", "tank_im"]
-
-
-def sink_geometry():
-    """The sink's w, l and nf from the follower_quad schematic, for its replica."""
-    text = (harness.ROOT / "spice" / "follower_quad.spice").read_text()
-    for line in text.splitlines():
-        if line.split() and line.split()[0] == SINK:
-            fields = dict(re.findall(r"(\w+)=([\d.]+)", line))
-            try:
-                return {key: float(fields[key]) for key in ("w", "l", "nf", "ad", "as", "pd", "ps")}
-            except KeyError as error:
-                raise harness.BenchError(f"{SINK} has no {error.args[0]}") from error
-    raise harness.BenchError(f"no {SINK} in spice/follower_quad.spice")
-
-
-def body():
-    size = sink_geometry()
-    replica = " ".join(f"{key}={value:g}" for key, value in size.items())
-    return "\n".join([
-        noise_bench.held_body(),
-
-        # Gate forcing for the transconductor sweep, open (1 Tohm) until the sweep
-        "Vgmdiff gmdiff 0 dc 0",
-        "Bforcep forcep 0 V = v(xdut.vgm) + v(gmdiff) / 2",
-        "Bforcen forcen 0 V = v(xdut.vgm) - v(gmdiff) / 2",
-        "Rforcep forcep xdut.xgm.gp 1e12",
-        "Rforcen forcen xdut.xgm.gn 1e12",
-
-        # Replica of one sink at the sink's own bias, for its Vdsat
-        "Bsinkg sinkg 0 V = v(xdut.nbias) - v(xdut.xfollow.tip)",
-        "Bsinkd sinkd 0 V = v(xdut.oip) - v(xdut.xfollow.tip)",
-        "Bsinkb sinkb 0 V = -v(xdut.xfollow.tip)",
-        f"Xsinkrep sinkd sinkg 0 sinkb sky130_fd_pr__nfet_01v8 {replica}",
-    ])
-
-
-def control():
-    def echo(names):
-        return [f'echo "{name} = $&{name}"' for name in names]
-
-    return "\n".join([
-        "op",
-        "let lo0_v = v(xdut.lo0)",
-        "let lo90_v = v(xdut.lo90)",
-        "let vgm_v = v(xdut.vgm)",
-        "let vcmbb_v = v(vcmbb)",
-        "let tank_dc_v = v(xdut.outp)",
-        "let bias_p_ma = -1e3 * i(l.xdut.xtank.lp)",
-        "let bias_n_ma = -1e3 * i(l.xdut.xtank.ln)",
-        "let sink_vds_dc_mv = 1e3 * (v(xdut.oip) - v(xdut.xfollow.tip))",
-        "let sink_vdsat_mv = 1e3 * @m.xsinkrep.msky130_fd_pr__nfet_01v8[vdsat]",
-        *echo(OP_NAMES),
-        f"ac lin 1 {noise_bench.WANTED} {noise_bench.WANTED}",
-        "let rf = v(xdut.rfp) - v(xdut.rfn)",
-        "let gate = (v(xdut.xgm.gp) - v(xdut.xgm.gn)) / rf",
-        "let tank = (v(xdut.outp) - v(xdut.outn)) / rf",
-        "let gate_re = real(gate)", "let gate_im = imag(gate)",
-        "let tank_re = real(tank)", "let tank_im = imag(tank)",
-        *echo(AC_NAMES),
-        f"dc vacip {-FOLLOWER_SPAN} {FOLLOWER_SPAN} {FOLLOWER_STEP}",
-        "let fol_out = v(xdut.oip)",
-        "let fol_sink = v(xdut.oip) - v(xdut.xfollow.tip)",
-        "wrdata follower.txt fol_out fol_sink",
-        "alter rforcep = 1e-3",
-        "alter rforcen = 1e-3",
-        f"dc vgmdiff {-GATE_SPAN} {GATE_SPAN} {GATE_STEP}",
-        "let drain_p = -i(l.xdut.xtank.lp)",
-        "let drain_n = -i(l.xdut.xtank.ln)",
-        "let source_p = v(xdut.xgm.dp)",
-        "let source_n = v(xdut.xgm.dn)",
-        "let gate_p = v(xdut.xgm.gp) - v(xdut.vgm)",
-        "wrdata gm.txt drain_p drain_n source_p source_n gate_p",
-    ])
-
-
-def check_sweep(axis, span, step, name):
-    expected = int(round(2 * span / step)) + 1
-    if len(axis) != expected or abs(axis[0] + span) > step / 10 or abs(axis[-1] - span) > step / 10:
-        raise harness.BenchError(f"{name} sweep holds {len(axis)} points from {axis[0]} to {axis[-1]}")
-
-
-def measure_blocks(corner):
-    """Operating point, ratios at the tone and the two DC tables, at the corner."""
-    text = harness.deck(corner, "Recqmod LTE block tables, LO0 held", body(), control())
-    values = harness.run_ngspice(corner, "lte_blocks", text, OP_NAMES + AC_NAMES)
-    if values["lo0_v"] < 0.9 * corner.vdd or values["lo90_v"] > 0.05:
-        raise harness.BenchError(f"LO0 is not held alone: lo0 {values['lo0_v']}, lo90 {values['lo90_v']}")
-
-    follower = spectrum.read_wrdata(corner.folder / "follower.txt", columns=3)
-    check_sweep(follower[:, 0], FOLLOWER_SPAN, FOLLOWER_STEP, "follower")
-    gm = spectrum.read_wrdata(corner.folder / "gm.txt", columns=6)
-    check_sweep(gm[:, 0], GATE_SPAN, GATE_STEP, "transconductor")
-    forced = gm[:, 5] - gm[:, 0] / 2
-    if np.abs(forced).max() > 1e-3:
-        raise harness.BenchError(f"gate forcing missed by {1e3 * np.abs(forced).max():.3f} mV")
-
-    return {
-        "values": values,
-        "follower_in": follower[:, 0], "follower_out": follower[:, 1], "sink_vds": follower[:, 2],
-        "gm_vd": gm[:, 0], "gm_ip": gm[:, 1], "gm_in": gm[:, 2], "gm_dp": gm[:, 3], "gm_dn": gm[:, 4],
-        "gate": complex(values["gate_re"], values["gate_im"]),
-        "tank": complex(values["tank_re"], values["tank_im"]),
-    }
+CLOCK_START = 3e-9
+WINDOW_START = 300e-9
+STEP = 5e-12
+GRID_POINTS = 2 ** 17
+LO_BIN = round(qmod.F_LO / lte.TRANSIENT_SPACING)
+CUTOFF_SHARE = 0.1
+TRANSIENT_TIMEOUT = 6 * 3600
+PAIR = ("xm1a", "xm1b", "xm2a", "xm2b")
+SINKS = ("ip", "in", "qp", "qn")
+WAVES = ["vrf", "vgate", "drain_p", "drain_n", "cascode_p", "cascode_n",
+         *[f"sink_{side}" for side in SINKS]]
 
 
 def slope_at_zero(axis, values, span):
@@ -174,34 +74,150 @@ def model_blocks(tables, path):
     }
 
 
+# TRANSIENT ON TRANSISTORS
+def envelope_source(name, node, bins, phases, amplitude, part):
+    """One part of the complex envelope, a sum of the record's tones, as a behavioural source."""
+    terms = [f"{amplitude:.6e} * {part}(2 * pi * {bin_index * lte.TRANSIENT_SPACING:.6f} * time + {phase:.9f})"
+             for bin_index, phase in zip(bins, phases)]
+    return f"B{name} {node} 0 V = " + "\n+ + ".join(terms)
+
+
+def device(path):
+    return f"@m.xdut.xgm.{path}.msky130_fd_pr__nfet_01v8[id]"
+
+
+def transient_body(bins, phases, amplitude):
+    """Whole circuit in normal mode, the record on each path through 3 kohm a side.
+
+    The controls hold reset and LOEN low for the operating point and release them before the
+    clock starts, so that the divider starts from a defined state.
+    """
+    drive = []
+    for path, envelope in (("i", "envi"), ("q", "envq")):
+        drive += [f"B{path}p s{path}p 0 V = v(vcmbb) + v({envelope}) / 2",
+                  f"B{path}n s{path}n 0 V = v(vcmbb) - v({envelope}) / 2",
+                  f"R{path}p s{path}p bb{path}p 3k",
+                  f"R{path}n s{path}n bb{path}n 3k"]
+    saved = ["v(rfout)", "v(xdut.rfp)", "v(xdut.rfn)", "v(xdut.xgm.gp)", "v(xdut.xgm.gn)",
+             "v(xdut.outp)", "v(xdut.outn)", "v(xdut.xgm.dp)", "v(xdut.xgm.dn)",
+             *[device(path) for path in PAIR],
+             *[f"v(xdut.o{side})" for side in SINKS], *[f"v(xdut.xfollow.t{side})" for side in SINKS]]
+    return "\n".join([
+        harness.supply(),
+        "Vtest test_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)",
+        "Vstep step_src 0 0",
+        "Vrstb rstb_src 0 pwl(0 0 2n 0 2.1n {vdd})",
+        "Vloen loen_src 0 pwl(0 0 2n 0 2.1n {vdd})",
+        "Rtest test_src test 1k", "Rstep step_src step 1k", "Rrstb rstb_src rstb 1k",
+        "Rloen loen_src loen 1k",
+        harness.clock(f"{CLOCK_START}"),
+        envelope_source("envi", "envi", bins, phases, amplitude, "cos"),
+        envelope_source("envq", "envq", bins, phases, amplitude, "sin"),
+        *drive,
+        harness.loads(),
+        harness.top_instance(),
+        *[f".save {vector}" for vector in saved],
+    ])
+
+
+def transient_control():
+    stop = WINDOW_START + 1 / lte.TRANSIENT_SPACING + STEP
+    return "\n".join([
+        "option noinit",
+        "op",
+        f"let bias_p_ma = 1e3 * ({device('xm1a')} + {device('xm1b')})",
+        f"let bias_n_ma = 1e3 * ({device('xm2a')} + {device('xm2b')})",
+        'echo "bias_p_ma = $&bias_p_ma"',
+        'echo "bias_n_ma = $&bias_n_ma"',
+        f"tran {STEP} {stop} {WINDOW_START - 4 * STEP} {STEP}",
+        "let vrf = v(xdut.rfp) - v(xdut.rfn)",
+        "let vgate = v(xdut.xgm.gp) - v(xdut.xgm.gn)",
+        f"let drain_p = {device('xm1a')} + {device('xm1b')}",
+        f"let drain_n = {device('xm2a')} + {device('xm2b')}",
+        "let cascode_p = v(xdut.outp) - v(xdut.xgm.dp)",
+        "let cascode_n = v(xdut.outn) - v(xdut.xgm.dn)",
+        *[f"let sink_{side} = v(xdut.o{side}) - v(xdut.xfollow.t{side})" for side in SINKS],
+        "wrdata rfout.txt v(rfout)",
+        "wrdata lte_waves.txt " + " ".join(WAVES),
+    ])
+
+
+def transient_figures(folder, bias_a):
+    """ACLR and the transconductor, cascode and sink figures of the transient's window."""
+    period = 1 / lte.TRANSIENT_SPACING
+    rfout = spectrum.read_wrdata(folder / "rfout.txt")
+    tones = spectrum.tone_amplitudes(rfout[:, 0], rfout[:, 1], WINDOW_START, period=period,
+                                     points=GRID_POINTS)
+    channel = np.abs(tones[LO_BIN - 8:LO_BIN + 9]) ** 2
+    waves = spectrum.read_wrdata(folder / "lte_waves.txt", columns=len(WAVES) + 1)
+    time = waves[:, 0]
+    if time[0] > WINDOW_START + STEP or time[-1] < WINDOW_START + period - STEP:
+        raise harness.BenchError(f"transient spans {time[0]:.4g} to {time[-1]:.4g} s")
+    column = {name: waves[:, index + 1] for index, name in enumerate(WAVES)}
+    drains = (column["drain_p"], column["drain_n"])
+    return {
+        "aclr_dbc": lte.rf_aclr_dbc(tones, LO_BIN, lte.TRANSIENT_SPACING),
+        "channel_dbm": 10 * np.log10(channel.sum() / 2 / qmod.LOAD_OHM / 1e-3),
+        "rf_peak_mv": 1e3 * np.abs(column["vrf"]).max(),
+        "rf_rms_mv": 1e3 * np.sqrt(np.mean(column["vrf"] ** 2)),
+        "gate_peak_mv": 1e3 * np.abs(column["vgate"]).max(),
+        "gm_peak_ma": 1e3 * max(drain.max() for drain in drains),
+        "gm_least_ma": 1e3 * min(drain.min() for drain in drains),
+        "cutoff_pct": 100 * max(lte.cutoff_fraction(time, drain, CUTOFF_SHARE * bias_a) for drain in drains),
+        "cascode_vds_max_v": max(column["cascode_p"].max(), column["cascode_n"].max()),
+        "sink_vds_min_mv": 1e3 * min(column[f"sink_{side}"].min() for side in SINKS),
+    }
+
+
 def main():
     corner = harness.Corner()
-    seed, record = lte.find_record()
+    seed, record = lte.find_record(lte.TRANSIENT_CREST_DB, lte.TRANSIENT_SEEDS, lte.TRANSIENT_SUBCARRIERS)
     crest = lte.crest_db(record)
+    bins, phases = lte.tone_phases(seed, lte.TRANSIENT_SUBCARRIERS)
+    amplitude = qmod.SOURCE_PEAK_DIFF / np.sqrt(len(bins))
     record = lte.scaled(record, qmod.SOURCE_PEAK_DIFF)
+    sample_rate = lte.TRANSIENT_SPACING * len(record)
 
+    # Block runs first, then the transient, so that a corner holds one ngspice at a time
     path = pathgain.measure(corner)
-    tables = measure_blocks(corner)
+    tables = harness.measure_blocks(corner)
     blocks = model_blocks(tables, path)
-    result = lte.through_model(record, blocks)
+    model = lte.through_model(record, blocks, sample_rate)
 
-    print(f"aclr_dbc = {result['aclr_dbc']:.4f}")
-    print(f"gm_peak_ma = {1e3 * result['gm_peak_a']:.4f}")
-    print(f"gm_bias_ma = {1e3 * result['gm_bias_a']:.4f}")
-    print(f"sink_vds_min_mv = {1e3 * result['sink_vds_min_v']:.4f}")
+    text = harness.deck(corner, "Recqmod LTE-like multitone on transistors",
+                        transient_body(bins, phases, amplitude), transient_control())
+    started = time.monotonic()
+    values = harness.Run(corner, "lte_transient", text, TRANSIENT_TIMEOUT).finish(["bias_p_ma", "bias_n_ma"])
+    elapsed = time.monotonic() - started
+    bias = 1e-3 * min(values["bias_p_ma"], values["bias_n_ma"])
+    if bias <= 0:
+        raise harness.BenchError(f"pair bias {bias} A in the operating point")
+    measured = transient_figures(corner.folder, bias)
+
+    print(f"aclr_dbc = {measured['aclr_dbc']:.4f}")
+    print(f"model_aclr_dbc = {model['aclr_dbc']:.4f}")
+    print(f"channel_dbm = {measured['channel_dbm']:.4f}")
+    print(f"rf_peak_mv = {measured['rf_peak_mv']:.4f}")
+    print(f"rf_rms_mv = {measured['rf_rms_mv']:.4f}")
+    print(f"model_rf_peak_mv = {1e3 * model['rf_peak_v']:.4f}")
+    print(f"gate_peak_mv = {measured['gate_peak_mv']:.4f}")
+    print(f"gm_peak_ma = {measured['gm_peak_ma']:.4f}")
+    print(f"model_gm_peak_ma = {1e3 * model['gm_peak_a']:.4f}")
+    print(f"gm_least_ma = {measured['gm_least_ma']:.4f}")
+    print(f"gm_bias_ma = {1e3 * bias:.4f}")
+    print(f"cutoff_pct = {measured['cutoff_pct']:.4f}")
+    print(f"cascode_vds_max_v = {measured['cascode_vds_max_v']:.4f}")
+    print(f"model_cascode_vds_max_v = {model['cascode_vds_max_v']:.4f}")
+    print(f"sink_vds_min_mv = {measured['sink_vds_min_mv']:.4f}")
+    print(f"model_sink_vds_min_mv = {1e3 * model['sink_vds_min_v']:.4f}")
     print(f"sink_vdsat_mv = {tables['values']['sink_vdsat_mv']:.4f}")
-    print(f"cascode_vds_max_v = {result['cascode_vds_max_v']:.4f}")
     print(f"crest_db = {crest:.4f}")
     print(f"tones = {lte.tone_count(record)}")
     print(f"record_seed = {seed}")
-    print(f"source_rms_mv = {1e3 * qmod.SOURCE_PEAK_DIFF / math.sqrt(2):.4f}")
+    print(f"source_rms_mv = {1e3 * qmod.SOURCE_PEAK_DIFF / np.sqrt(2):.4f}")
     print(f"filter_corner_mhz = {blocks['corner_hz'] / 1e6:.4f}")
-    print(f"rf_peak_mv = {1e3 * result['rf_peak_v']:.4f}")
-    print(f"tank_swing_peak_v = {result['tank_swing_peak_v']:.4f}")
     print(f"tank_dc_v = {blocks['tank_dc']:.4f}")
-    static = blocks["tank_dc"] - float(np.interp(0.0, tables["gm_vd"], tables["gm_dp"]))
-    print(f"cascode_vds_static_v = {static:.4f}")
-    print(f"sink_vds_dc_mv = {tables['values']['sink_vds_dc_mv']:.4f}")
+    print(f"transient_s = {elapsed:.1f}")
 
 
 if __name__ == "__main__":

@@ -1,10 +1,13 @@
-"""Wanted power from the model against the chain on transistors, at one corner.
+"""Wanted power and counter-IM3 from the model against the chain on transistors, at one corner.
 
 Block runs give the model its parameters: the filter and follower gain at the tone (op and ac),
 each path's window fundamental at the RF node (pathgain) and the RF-node to RFOUT gain with LO0
-held (ac). The chain deck itself gives the transistor figure. The model's counter-IM3 and LO
-leakage are printed beside the chain's, from DC sweeps of the transconductor and the follower
-(benches/lte_bench.py) and the path gain runs.
+held (ac). For counter-IM3 the transconductor's g1, g3 and even-order current come from DC
+sweeps, the drain common-mode impedance from an ac run and the transconductance's slope against
+the drain level from two more sweeps. Each path's HD3 comes from its RF-node fundamental at
+three DC levels of each sign, so it holds the followers driving the switched node. The chain
+deck itself gives the transistor figures, and runs as its own ngspice process beside the block
+runs.
 """
 
 import sys
@@ -17,45 +20,119 @@ import numpy as np  # noqa: E402
 
 from model import lte, qmod, spectrum  # noqa: E402
 
-import chain_post  # noqa: E402
 import harness  # noqa: E402
-import lte_bench  # noqa: E402
-import noise_bench  # noqa: E402
 import pathgain  # noqa: E402
+
+CHAIN_TIMEOUT = 3600
+CURVE_LEVELS = (0.06, 0.12, 0.18)
+CURVE_SPAN = 0.2
 
 
 def rf_gain(corner):
+    wanted = qmod.F_LO + qmod.F_BB
     control = "\n".join([
         "op",
-        f"ac lin 1 {noise_bench.WANTED} {noise_bench.WANTED}",
+        f"ac lin 1 {wanted} {wanted}",
         "let gain_rf = mag(v(rfout)) / mag(v(xdut.rfp) - v(xdut.rfn))",
         'echo "gain_rf = $&gain_rf"',
     ])
-    text = harness.deck(corner, "Recqmod RF gain with LO0 held", noise_bench.held_body(), control)
+    text = harness.deck(corner, "Recqmod RF gain with LO0 held", harness.held_body(), control)
     return harness.run_ngspice(corner, "rfgain", text, ["gain_rf"])["gain_rf"]
 
 
-def chain_figures(corner):
-    """The chain deck itself, run on the corner's header and netlist."""
+def chain_deck(corner):
+    """The chain deck as it stands, on the corner's header and netlist.
+
+    Only its title and its include of the top level are replaced, so that lines added to the
+    deck (saves, measures, parameters) run as written.
+    """
     lines = (harness.ROOT / "benches" / "chain.sp").read_text().splitlines()
-    body = "\n".join(lines[1:]).replace(".include spice/recqmod.spice", "")
-    text = "\n".join([lines[0], f".include {corner.header}", f".include {corner.netlist}",
-                      f".include {harness.ROOT / 'spice' / 'recqmod.spice'}", body, ""])
-    harness.run_ngspice(corner, "chain", text, ["power_mw"])
-    data = spectrum.read_wrdata(corner.folder / "rfout.txt")
-    tones = spectrum.tone_amplitudes(data[:, 0], data[:, 1], chain_post.WINDOW_START)
-    return spectrum.chain_figures(tones)
+    include = ".include spice/recqmod.spice"
+    if include not in (line.strip() for line in lines):
+        raise harness.BenchError(f"benches/chain.sp has no line '{include}'")
+    body = [line for line in lines[1:] if line.strip() != include]
+    return "\n".join([lines[0], f".include {corner.header}", f".include {corner.netlist}",
+                      f".include {harness.ROOT / 'spice' / 'recqmod.spice'}", *body, ""])
 
 
-def counter_im3(tables, rf_amplitude, follower_amplitude):
-    """Counter-IM3 from the transconductor's g1 and g3 and the follower's HD3, each from a DC sweep.
+def chain_figures(folder):
+    """Tones over the last baseband period of the chain's RFOUT record."""
+    data = spectrum.read_wrdata(folder / "rfout.txt")
+    start = data[-1, 0] - 1 / qmod.F_BB
+    return spectrum.chain_figures(spectrum.tone_amplitudes(data[:, 0], data[:, 1], start))
 
-    g1 and g3 are referred to the differential RF-node voltage through the gate ratio at the
-    tone. The follower's differential transfer is the per-side curve taken at +v/2 and -v/2.
+
+def path_curve_control():
+    """One short transient for each sign of each DC level on each path, from the operating point."""
+    stop = pathgain.WINDOW_START + pathgain.WINDOW_PERIODS / qmod.F_LO + 0.2e-9
+    lines = ["option noinit", "op", "let lo0_v = v(xdut.lo0)", 'echo "lo0_v = $&lo0_v"',
+             *[f"alter vac{side} ac = 0" for side in ("ip", "in", "qp", "qn")]]
+    for path, other in (("ip", "in"), ("qp", "qn")):
+        for index, level in enumerate(curve_levels()):
+            lines += [f"alter vac{path} dc = {level / 2}", f"alter vac{other} dc = {-level / 2}",
+                      f"tran 4p {stop} 0 4p", f"wrdata curve_{path}{index}.txt v(xdut.rfp) v(xdut.rfn)"]
+        lines += [f"alter vac{path} dc = 0", f"alter vac{other} dc = 0"]
+    return "\n".join(lines)
+
+
+def curve_levels():
+    return [sign * level for level in CURVE_LEVELS for sign in (1, -1)]
+
+
+def path_hd3(folder, amplitude):
+    """Third harmonic of each path from its RF-node fundamental against a DC on the path.
+
+    The baseband is slow against the LO, so the fundamental at each DC level, with the followers
+    driving the switched RF node, is the path's own curve. Its odd part is fitted in phase with
+    the smallest level and in quadrature, for the complex c1 and c3. Returns the larger HD3.
+    """
+    levels = np.array(CURVE_LEVELS)
+    ratios = []
+    for path in ("ip", "qp"):
+        tones = []
+        for index in range(2 * len(levels)):
+            data = spectrum.read_wrdata(folder / f"curve_{path}{index}.txt", columns=3)
+            tones.append(pathgain.fundamental(data[:, 0], data[:, 1] - data[:, 2], pathgain.WINDOW_START))
+        odd = (np.array(tones[0::2]) - np.array(tones[1::2])) / 2
+        turned = odd * np.exp(-1j * np.angle(odd[0]))
+        axis = np.concatenate([levels, -levels])
+        c1_real, c3_real = qmod.odd_coefficients(axis, np.concatenate([turned.real, -turned.real]),
+                                                 CURVE_SPAN, order=3)
+        c1_imag, c3_imag = qmod.odd_coefficients(axis, np.concatenate([turned.imag, -turned.imag]),
+                                                 CURVE_SPAN, order=3)
+        ratios.append(qmod.third_harmonic_ratio(complex(c1_real, c1_imag), complex(c3_real, c3_imag),
+                                                amplitude))
+    return max(ratios, key=abs)
+
+
+def remix_tables(tables, ratio, span):
+    """The drain level and g1, referred to the RF node, at each shifted cascode gate level."""
+    levels = []
+    slopes = []
+    for name in ("gm_high", "gm_low"):
+        table = tables[name]
+        rf = table[:, 0] / ratio
+        slopes.append(qmod.odd_coefficients(rf, table[:, 1] - table[:, 2], span)[0])
+        levels.append(float(np.interp(0.0, rf, (table[:, 3] + table[:, 4]) / 2)))
+    return qmod.remix_slope(slopes[0], slopes[1], levels[0], levels[1])
+
+
+def counter_im3(tables, rf_amplitude, follower_amplitude, path_hd3=None):
+    """Counter-IM3 from the transconductor's sweeps with the common-mode remix, and the paths' HD3.
+
+    The transconductor's coefficients are referred to the differential RF-node voltage through the
+    gate ratio at the tone. The follower's differential transfer is the per-side curve taken at
+    +v/2 and -v/2. The static figure is the transconductor's g3 with the follower's HD3 from its
+    DC sweep. The full figure adds the common-mode remix, and takes the paths' HD3 from the
+    switched RF node (path_hd3) in place of the follower's DC sweep where it is given.
     """
     ratio = abs(tables["gate"])
     rf = tables["gm_vd"] / ratio
-    g1, g3 = qmod.odd_coefficients(rf, tables["gm_ip"] - tables["gm_in"], 2 * rf_amplitude)
+    span = 2 * rf_amplitude
+    g1, g3 = qmod.odd_coefficients(rf, tables["gm_ip"] - tables["gm_in"], span)
+    _, g2 = qmod.even_coefficients(rf, (tables["gm_ip"] + tables["gm_in"]) / 2, span)
+    remix = remix_tables(tables, ratio, span)
+    g3_remix = qmod.remix_g3(g2, remix, *tables["cm_impedance"])
 
     side = tables["follower_in"]
     if not np.allclose(side, -side[::-1], atol=1e-9):
@@ -63,7 +140,12 @@ def counter_im3(tables, rf_amplitude, follower_amplitude):
     differential = tables["follower_out"] - tables["follower_out"][::-1]
     c1, c3 = qmod.odd_coefficients(2 * side, differential, 2 * follower_amplitude)
     hd3 = qmod.third_harmonic_ratio(c1, c3, follower_amplitude)
-    return g1, g3, hd3, qmod.counter_im3_dbc(g1, g3, rf_amplitude, follower_hd3=hd3)
+    static = qmod.counter_im3_dbc(g1, g3, rf_amplitude, follower_hd3=hd3)
+    path = hd3 if path_hd3 is None else path_hd3
+    transconductor = qmod.counter_im3_dbc(g1, g3 + g3_remix, rf_amplitude)
+    full = qmod.counter_im3_dbc(g1, g3 + g3_remix, rf_amplitude, follower_hd3=path)
+    return {"g1": g1, "g3": g3, "g2": g2, "remix": remix, "g3_remix": g3_remix, "hd3": hd3,
+            "static_dbc": static, "transconductor_dbc": transconductor, "cim3_dbc": full}
 
 
 def lo_feed(folder):
@@ -81,46 +163,72 @@ def lo_feed(folder):
     return abs((feeds[0] + feeds[1]) / 2)
 
 
-def main():
-    corner = harness.Corner()
+def model_figures(corner):
     blocks = pathgain.measure(corner)
     values = blocks["values"]
     gain_rf = rf_gain(corner)
 
     baseband_gain = (values["gain_i_mag"] + values["gain_q_mag"]) / 2
     rf_node = qmod.SOURCE_PEAK_DIFF * baseband_gain * (blocks["k_i"] + blocks["k_q"]) / 2
-    model_dbm = qmod.power_dbm(rf_node * gain_rf)
-
-    tables = lte_bench.measure_blocks(corner)
-    g1, g3, hd3, model_cim3 = counter_im3(tables, rf_node, qmod.SOURCE_PEAK_DIFF * baseband_gain)
-    curve_cim3 = lte.tone_counter_im3_dbc(rf_node, abs(tables["gate"]), tables["gm_vd"], tables["gm_ip"],
-                                          tables["gm_in"])
+    tables = harness.measure_blocks(corner)
+    text = harness.deck(corner, "Recqmod path curves", pathgain.body(corner), path_curve_control())
+    harness.run_ngspice(corner, "pathcurve", text, ["lo0_v"])
+    paths = path_hd3(corner.folder, qmod.SOURCE_PEAK_DIFF * baseband_gain)
+    cim3 = counter_im3(tables, rf_node, qmod.SOURCE_PEAK_DIFF * baseband_gain, paths)
+    curve = lte.tone_counter_im3_dbc(rf_node, abs(tables["gate"]), tables["gm_vd"], tables["gm_ip"],
+                                     tables["gm_in"])
     feed = lo_feed(corner.folder)
     if feed == 0:
         raise harness.BenchError("no f_LO at the RF node in the path gain runs")
-    model_lo = 20 * np.log10(feed / rf_node)
-    offset_mv = 1000 * np.hypot(values["offset_i_v"], values["offset_q_v"])
+    return {
+        "wanted_dbm": qmod.power_dbm(rf_node * gain_rf),
+        "baseband_gain": baseband_gain, "k_i": blocks["k_i"], "k_q": blocks["k_q"], "gain_rf": gain_rf,
+        "rf_node": rf_node, "cim3": cim3, "curve_cim3_dbc": curve, "path_hd3": paths,
+        "lo_leak_dbc": 20 * np.log10(feed / rf_node),
+        "offset_mv": 1000 * np.hypot(values["offset_i_v"], values["offset_q_v"]),
+        "cm_impedance": tables["cm_impedance"],
+    }
 
-    chain = chain_figures(corner)
-    chain_dbm = chain["wanted_dbm"]
 
-    print(f"wanted_error_db = {abs(model_dbm - chain_dbm):.4f}")
-    print(f"model_wanted_dbm = {model_dbm:.4f}")
-    print(f"chain_wanted_dbm = {chain_dbm:.4f}")
-    print(f"baseband_rolloff = {baseband_gain:.5f}")
-    print(f"source_to_rf_node_i = {blocks['k_i']:.5f}")
-    print(f"source_to_rf_node_q = {blocks['k_q']:.5f}")
-    print(f"rf_gain = {gain_rf:.4f}")
-    print(f"model_cim3_dbc = {model_cim3:.4f}")
+def main():
+    corner = harness.Corner()
+    chain_run = harness.Run(corner, "chain", chain_deck(corner), CHAIN_TIMEOUT)
+    try:
+        model = model_figures(corner)
+    except BaseException:
+        chain_run.stop()
+        raise
+    chain_run.finish(["power_mw"])
+    chain = chain_figures(corner.folder)
+    cim3 = model["cim3"]
+    beat, double = model["cm_impedance"][1:]
+
+    print(f"wanted_error_db = {abs(model['wanted_dbm'] - chain['wanted_dbm']):.4f}")
+    print(f"model_wanted_dbm = {model['wanted_dbm']:.4f}")
+    print(f"chain_wanted_dbm = {chain['wanted_dbm']:.4f}")
+    print(f"baseband_rolloff = {model['baseband_gain']:.5f}")
+    print(f"source_to_rf_node_i = {model['k_i']:.5f}")
+    print(f"source_to_rf_node_q = {model['k_q']:.5f}")
+    print(f"rf_gain = {model['gain_rf']:.4f}")
+    print(f"cim3_error_db = {abs(cim3['cim3_dbc'] - chain['cim3_dbc']):.4f}")
+    print(f"model_cim3_dbc = {cim3['cim3_dbc']:.4f}")
     print(f"chain_cim3_dbc = {chain['cim3_dbc']:.4f}")
-    print(f"model_cim3_curve_dbc = {curve_cim3:.4f}")
-    print(f"model_lo_leak_dbc = {model_lo:.4f}")
+    print(f"model_cim3_static_dbc = {cim3['static_dbc']:.4f}")
+    print(f"model_cim3_curve_dbc = {model['curve_cim3_dbc']:.4f}")
+    print(f"model_cim3_transconductor_dbc = {cim3['transconductor_dbc']:.4f}")
+    print(f"path_hd3_dbc = {20 * np.log10(abs(model['path_hd3'])):.4f}")
+    print(f"model_lo_leak_dbc = {model['lo_leak_dbc']:.4f}")
     print(f"chain_lo_leak_dbc = {chain['lo_leak_dbc']:.4f}")
-    print(f"gm_g1_ms = {1e3 * g1:.4f}")
-    print(f"gm_g3_ms_v2 = {1e3 * g3:.4f}")
-    print(f"follower_hd3_dbc = {20 * np.log10(abs(hd3)):.4f}")
-    print(f"rf_node_mv = {1e3 * rf_node:.4f}")
-    print(f"lo_offset_mv = {offset_mv:.4f}")
+    print(f"gm_g1_ms = {1e3 * cim3['g1']:.4f}")
+    print(f"gm_g3_ms_v2 = {1e3 * cim3['g3']:.4f}")
+    print(f"gm_g2_ms_v = {1e3 * cim3['g2']:.4f}")
+    print(f"gm_remix_ms_v = {1e3 * cim3['remix']:.4f}")
+    print(f"gm_g3_remix_ms_v2 = {1e3 * abs(cim3['g3_remix']):.4f}")
+    print(f"drain_cm_beat_ohm = {abs(beat):.4f}")
+    print(f"drain_cm_double_ohm = {abs(double):.4f}")
+    print(f"follower_hd3_dbc = {20 * np.log10(abs(cim3['hd3'])):.4f}")
+    print(f"rf_node_mv = {1e3 * model['rf_node']:.4f}")
+    print(f"lo_offset_mv = {model['offset_mv']:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 """Tables for doc/mismatch_long.md and doc/lte_record.md from the runs that made them.
 
     python3 doc/records.py mismatch build/mismatch_long/spec/values.csv
-    python3 doc/records.py lte RUN/spec/lte/ff_hot/command.log RUN/spec/lte/ss_cold/command.log
+    python3 doc/records.py lte RUN/spec/lte/tt/command.log RUN/spec/lte/ff_hot/command.log
 """
 
 import csv
@@ -15,9 +15,10 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "recqmod.limits.toml"
 MISMATCH_ROWS = ("lo_quadrature_skew", "iq_gain_mismatch", "follower_offset", "mismatch_image_rejection",
                  "mismatch_lo_leakage")
-LTE_FIGURES = ("aclr_dbc", "gm_peak_ma", "gm_bias_ma", "sink_vds_min_mv", "sink_vdsat_mv",
-               "cascode_vds_max_v", "cascode_vds_static_v", "tank_swing_peak_v", "rf_peak_mv",
-               "filter_corner_mhz", "crest_db", "tones", "record_seed")
+LTE_FIGURES = ("aclr_dbc", "model_aclr_dbc", "channel_dbm", "rf_peak_mv", "model_rf_peak_mv", "rf_rms_mv",
+               "gate_peak_mv", "gm_peak_ma", "model_gm_peak_ma", "gm_least_ma", "gm_bias_ma", "cutoff_pct",
+               "cascode_vds_max_v", "model_cascode_vds_max_v", "sink_vds_min_mv", "model_sink_vds_min_mv",
+               "sink_vdsat_mv", "filter_corner_mhz", "crest_db", "tones", "record_seed", "transient_s")
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 

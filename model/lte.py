@@ -15,20 +15,36 @@ SEEDS = 200
 PHASE_POINTS = 32
 
 
+# The transistor run holds one period of 16 tones, so its spacing is a whole
+# fraction of the clock and the LO falls on a line.
+TRANSIENT_SPACING = 1.4e9 / 5120
+TRANSIENT_SUBCARRIERS = 16
+TRANSIENT_CREST_DB = (9.2, 9.6)
+TRANSIENT_SEEDS = 1000
+
+
 class RecordError(ValueError):
     pass
 
 
 # RECORD
-def multitone(seed, subcarriers=SUBCARRIERS, points=POINTS):
-    """One period of equal tones at +/-1 to +/-subcarriers/2 spacings, random phases, DC empty."""
-    if subcarriers % 2 or subcarriers < 2 or subcarriers >= points // 2:
-        raise RecordError(f"cannot place {subcarriers} subcarriers in {points} points")
+def tone_phases(seed, subcarriers=SUBCARRIERS):
+    """Bins at +/-1 to +/-subcarriers/2 spacings, DC empty, and a random phase for each."""
+    if subcarriers % 2 or subcarriers < 2:
+        raise RecordError(f"cannot place {subcarriers} subcarriers about an empty centre")
     rng = np.random.default_rng(seed)
     half = subcarriers // 2
     bins = np.concatenate([np.arange(-half, 0), np.arange(1, half + 1)])
+    return bins, 2 * np.pi * rng.random(subcarriers)
+
+
+def multitone(seed, subcarriers=SUBCARRIERS, points=POINTS):
+    """One period of equal tones at the bins of tone_phases, each of unit amplitude."""
+    if subcarriers >= points // 2:
+        raise RecordError(f"cannot place {subcarriers} subcarriers in {points} points")
+    bins, phases = tone_phases(seed, subcarriers)
     spectrum = np.zeros(points, dtype=complex)
-    spectrum[bins % points] = np.exp(2j * np.pi * rng.random(subcarriers))
+    spectrum[bins % points] = np.exp(1j * phases)
     return np.fft.ifft(spectrum) * points
 
 
@@ -64,16 +80,18 @@ def scaled(record, rms):
 
 
 # ACLR
-def channel_powers(record, sample_rate=SAMPLE_RATE, width=CHANNEL, offset=ADJACENT_OFFSET):
-    """Power of one period in the wanted channel and the lower and upper adjacent channels."""
-    record = np.asarray(record, dtype=complex)
-    if record.ndim != 1 or len(record) < 16:
-        raise RecordError("record needs one period of at least 16 points")
-    power = np.abs(np.fft.fft(record)) ** 2
-    frequency = np.fft.fftfreq(len(record), 1 / sample_rate)
-    if np.abs(frequency).max() < offset + width / 2:
-        raise RecordError("sample rate does not reach the adjacent channels")
-    tolerance = 1e-6 * sample_rate / len(record)
+def spectrum_channel_powers(power, frequency, spacing, width=CHANNEL, offset=ADJACENT_OFFSET):
+    """Power in the wanted channel and the lower and upper adjacent channels of a line spectrum.
+
+    frequency is each line's offset from the channel centre, on a grid of the given spacing.
+    """
+    power = np.asarray(power, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    if power.shape != frequency.shape or power.ndim != 1:
+        raise RecordError("power and frequency differ in shape")
+    if frequency.max() < offset + width / 2 or frequency.min() > -offset - width / 2:
+        raise RecordError("spectrum does not reach the adjacent channels")
+    tolerance = 1e-6 * spacing
 
     def inside(centre):
         return power[np.abs(frequency - centre) <= width / 2 + tolerance].sum()
@@ -81,17 +99,42 @@ def channel_powers(record, sample_rate=SAMPLE_RATE, width=CHANNEL, offset=ADJACE
     return inside(0.0), inside(-offset), inside(offset)
 
 
+def channel_powers(record, sample_rate=SAMPLE_RATE, width=CHANNEL, offset=ADJACENT_OFFSET):
+    """Power of one period in the wanted channel and the lower and upper adjacent channels."""
+    record = np.asarray(record, dtype=complex)
+    if record.ndim != 1 or len(record) < 16:
+        raise RecordError("record needs one period of at least 16 points")
+    power = np.abs(np.fft.fft(record)) ** 2
+    frequency = np.fft.fftfreq(len(record), 1 / sample_rate)
+    return spectrum_channel_powers(power, frequency, sample_rate / len(record), width, offset)
+
+
 def worse_side(lower_dbc, upper_dbc):
     return max(lower_dbc, upper_dbc)
 
 
-def aclr_dbc(record, sample_rate=SAMPLE_RATE, width=CHANNEL, offset=ADJACENT_OFFSET):
+def aclr_from_powers(wanted, lower, upper):
     """Adjacent over wanted channel power, the worse side."""
-    wanted, lower, upper = channel_powers(record, sample_rate, width, offset)
     if wanted <= 0:
         raise RecordError("no power in the wanted channel")
     sides = [-math.inf if side == 0 else 10 * math.log10(side / wanted) for side in (lower, upper)]
     return worse_side(*sides)
+
+
+def aclr_dbc(record, sample_rate=SAMPLE_RATE, width=CHANNEL, offset=ADJACENT_OFFSET):
+    return aclr_from_powers(*channel_powers(record, sample_rate, width, offset))
+
+
+def rf_aclr_dbc(tones, centre_bin, spacing, width=CHANNEL, offset=ADJACENT_OFFSET):
+    """ACLR of a real RF waveform from its one-sided line spectrum, about the line centre_bin."""
+    tones = np.asarray(tones)
+    reach = int(math.ceil((offset + width / 2) / spacing)) + 1
+    if centre_bin - reach < 1 or centre_bin + reach >= len(tones):
+        raise RecordError(f"spectrum of {len(tones)} lines does not reach the adjacent channels")
+    lines = np.arange(centre_bin - reach, centre_bin + reach + 1)
+    power = np.abs(tones[lines]) ** 2
+    return aclr_from_powers(*spectrum_channel_powers(power, (lines - centre_bin) * spacing, spacing,
+                                                     width, offset))
 
 
 # BLOCKS
@@ -136,7 +179,7 @@ def fundamental(theta, wave):
     return 2 * np.mean(wave * np.exp(-1j * theta), axis=1)
 
 
-def through_model(record, blocks):
+def through_model(record, blocks, sample_rate=SAMPLE_RATE):
     """The record through filter, followers, mixing and transconductor at one corner.
 
     blocks holds the block-simulation tables and factors:
@@ -149,7 +192,7 @@ def through_model(record, blocks):
       tank_dc, tank_per_amp: tank DC and the differential tank voltage per ampere of
         differential drain current at f_LO (complex)
     """
-    filtered = pole(record, SAMPLE_RATE, blocks["corner_hz"])
+    filtered = pole(record, sample_rate, blocks["corner_hz"])
     axis = blocks["follower_in"]
     paths = []
     sink = []
@@ -172,7 +215,7 @@ def through_model(record, blocks):
     cascode_p = blocks["tank_dc"] + tank / 2 - lookup(vd, blocks["gm_dp"], gate, "cascode")
     cascode_n = blocks["tank_dc"] - tank / 2 - lookup(vd, blocks["gm_dn"], gate, "cascode")
     return {
-        "aclr_dbc": aclr_dbc(current),
+        "aclr_dbc": aclr_dbc(current, sample_rate),
         "gm_peak_a": max(current_p.max(), current_n.max()),
         "gm_bias_a": float(np.interp(0.0, vd, blocks["gm_ip"])),
         "sink_vds_min_v": min(values.min() for values in sink),
@@ -191,3 +234,15 @@ def tone_counter_im3_dbc(rf_amplitude, gate_ratio, gm_vd, gm_ip, gm_in, points=6
                           - lookup(gm_vd, gm_in, gate, "transconductor"))
     tones = np.fft.fft(current) / points
     return 20 * math.log10(abs(tones[-3]) / abs(tones[1]))
+
+
+# TRANSIENT FIGURES
+def cutoff_fraction(time, current, threshold):
+    """Share of the time that a drain current spends under the threshold, by time weight."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise RecordError("current needs a rising time axis of its own length")
+    weight = np.diff(time)
+    below = (current[:-1] < threshold) & (current[1:] < threshold)
+    return float(weight[below].sum() / weight.sum())

@@ -8,6 +8,8 @@ BOLTZMANN = 1.380649e-23
 F_CLOCK = 1.4e9
 F_LO = F_CLOCK / 2
 F_BB = F_CLOCK / 256
+F_IMAGE_BEAT = 2 * F_LO - 2 * F_BB  # LO third-harmonic image less the wanted tone
+F_WANTED_DOUBLE = 2 * F_LO + 2 * F_BB
 NOISE_OFFSET = 31e6
 LOAD_OHM = 50.0
 SOURCE_OHM = 3e3
@@ -65,9 +67,10 @@ def counter_im3_dbc(g1, g3, rf_amplitude, follower_hd3=0.0, third_ratio=1 / 3):
 
     i = g1 v + g3 v^3 with v = A cos(w1 t) + (A/3) cos(w3 t) gives (3/4) g3 A^2 (A/3) at 2 w1 - w3.
     Follower HD3 lands on the same counter sideband, so the two add in amplitude at worst.
+    g3 may be complex, with the common-mode remix added (remix_g3).
     """
     a = rf_amplitude
-    product = 0.75 * abs(g3) * a * a * (third_ratio * a)
+    product = 0.75 * abs(g3) * a * a * abs(third_ratio * a)
     ratio = product / (abs(g1) * a) + abs(follower_hd3)
     if ratio == 0:
         return -math.inf
@@ -87,6 +90,44 @@ def odd_coefficients(x, y, span, order=5):
     basis = np.stack([x[inside] ** k for k in powers], axis=1)
     coefficients = np.linalg.lstsq(basis, y[inside], rcond=None)[0]
     return coefficients[0], coefficients[1]
+
+
+def even_coefficients(x, y, span, order=4):
+    """Constant and second-order coefficients of an even polynomial fitted over |x| <= span."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape:
+        raise ValueError("x and y differ in length")
+    inside = np.abs(x) <= span
+    powers = list(range(0, order + 1, 2))
+    if inside.sum() < len(powers) + 2:
+        raise ValueError(f"{inside.sum()} points within {span} are too few for an even fit")
+    basis = np.stack([x[inside] ** k for k in powers], axis=1)
+    coefficients = np.linalg.lstsq(basis, y[inside], rcond=None)[0]
+    return coefficients[0], coefficients[1]
+
+
+# COMMON-MODE REMIX
+def remix_g3(g2, remix, impedance_dc, impedance_beat, impedance_double):
+    """Third-order coefficient (complex) that the pair's common-mode current adds at the counter tone.
+
+    Each side draws g2 v^2 from its drain node, which develops Z i there, and the differential
+    transconductance moves by remix per volt of that common mode. On v = A cos(w1 t) + B cos(w3 t)
+    the beat at w3 - w1 remixes with the wanted tone and the current at 2 w1 with the image, both
+    onto w3 - 2 w1, with A^2 B (remix g2 / 2) (Z(w3 - w1) + Z*(2 w1) / 2). That is (3/4) A^2 B
+    times the value returned here. A DC sweep's g3 already holds the same term with Z at DC, so
+    Z(0) is taken off each impedance.
+    """
+    beat = impedance_beat - impedance_dc
+    double = np.conj(impedance_double) - impedance_dc
+    return 2 / 3 * remix * g2 * (beat + double / 2)
+
+
+def remix_slope(g1_high, g1_low, level_high, level_low):
+    """Differential transconductance per volt of drain common mode, from two DC sweeps."""
+    if level_high == level_low:
+        raise ValueError("the two sweeps sit at the same drain level")
+    return (g1_high - g1_low) / (level_high - level_low)
 
 
 def third_harmonic_ratio(c1, c3, amplitude):

@@ -173,13 +173,13 @@ def test_path_fails_outside_the_tables():
 
 # BENCH TABLES
 def test_sweep_check():
-    lte_bench.check_sweep(np.linspace(-0.35, 0.35, 351), 0.35, 0.002, "follower")
+    harness.check_sweep(np.linspace(-0.35, 0.35, 351), 0.35, 0.002, "follower")
     with pytest.raises(harness.BenchError):
-        lte_bench.check_sweep(np.linspace(-0.35, 0.30, 326), 0.35, 0.002, "follower")
+        harness.check_sweep(np.linspace(-0.35, 0.30, 326), 0.35, 0.002, "follower")
 
 
 def test_sink_geometry_from_the_schematic():
-    size = lte_bench.sink_geometry()
+    size = harness.sink_geometry()
     assert size["l"] == 0.5 and size["nf"] > 1 and size["w"] > 0
 
 
@@ -263,3 +263,70 @@ def test_tone_counter_im3_matches_the_cubic():
     assert cim3 == pytest.approx(-60.0, abs=0.05)
     assert lte.tone_counter_im3_dbc(0.1, 2.0, vd, 3e-3 + current / 2, 3e-3 - current / 2) \
         == pytest.approx(-60.0 + 20 * math.log10(4), abs=0.2)
+
+
+# TRANSIENT RECORD AND FIGURES
+def test_transient_record_holds_sixteen_tones_near_the_crest():
+    seed, record = lte.find_record(lte.TRANSIENT_CREST_DB, lte.TRANSIENT_SEEDS, lte.TRANSIENT_SUBCARRIERS)
+    assert lte.tone_count(record) == 16
+    assert 9.2 <= lte.crest_db(record) <= 9.6
+    bins, phases = lte.tone_phases(seed, lte.TRANSIENT_SUBCARRIERS)
+    assert list(bins) == [-8, -7, -6, -5, -4, -3, -2, -1, 1, 2, 3, 4, 5, 6, 7, 8]
+    assert 8 * lte.TRANSIENT_SPACING < lte.CHANNEL / 2 < 9 * lte.TRANSIENT_SPACING
+    assert lte_bench.LO_BIN * lte.TRANSIENT_SPACING == pytest.approx(700e6)
+
+
+def test_envelope_source_rebuilds_the_record():
+    seed, record = lte.find_record(lte.TRANSIENT_CREST_DB, lte.TRANSIENT_SEEDS, lte.TRANSIENT_SUBCARRIERS)
+    bins, phases = lte.tone_phases(seed, lte.TRANSIENT_SUBCARRIERS)
+    text = lte_bench.envelope_source("envi", "envi", bins, phases, 0.5, "cos")
+    expression = text.split("=", 1)[1].replace("\n+", "")
+    time = np.arange(len(record)) / (lte.TRANSIENT_SPACING * len(record))
+    value = eval(expression, {"cos": np.cos, "sin": np.sin, "pi": np.pi, "time": time})
+    assert np.allclose(value, 0.5 * record.real, atol=1e-6)
+    quadrature = lte_bench.envelope_source("envq", "envq", bins, phases, 0.5, "sin")
+    value = eval(quadrature.split("=", 1)[1].replace("\n+", ""),
+                 {"cos": np.cos, "sin": np.sin, "pi": np.pi, "time": time})
+    assert np.allclose(value, 0.5 * record.imag, atol=1e-6)
+
+
+def rf_lines(levels, centre=2560, count=2600 + 64):
+    tones = np.zeros(count, dtype=complex)
+    for offset, power in levels.items():
+        tones[centre + offset] = math.sqrt(power)
+    return tones
+
+
+def test_rf_aclr_known_level_and_worse_side():
+    spacing = lte.TRANSIENT_SPACING
+    wanted = {offset: 1.0 for offset in range(-8, 9) if offset}
+    upper = {offset: 1e-3 for offset in range(11, 27)}
+    lower = {-offset: 1e-4 for offset in range(11, 27)}
+    # 16 adjacent lines at 1e-3 against 16 wanted lines at 1 is -30 dBc
+    assert lte.rf_aclr_dbc(rf_lines({**wanted, **upper, **lower}), 2560, spacing) == pytest.approx(-30.0, abs=0.01)
+    swapped = {-offset: power for offset, power in {**upper, **lower}.items()}
+    assert lte.rf_aclr_dbc(rf_lines({**wanted, **swapped}), 2560, spacing) == pytest.approx(-30.0, abs=0.01)
+
+    # lines just outside each channel do not count
+    edges = {offset: 5.0 for offset in (9, 10, 27, -9, -10, -27)}
+    assert lte.rf_aclr_dbc(rf_lines({**wanted, **edges}), 2560, spacing) == -math.inf
+
+
+def test_rf_aclr_refuses_a_short_spectrum():
+    with pytest.raises(lte.RecordError):
+        lte.rf_aclr_dbc(np.ones(2570), 2560, lte.TRANSIENT_SPACING)
+    with pytest.raises(lte.RecordError):
+        lte.rf_aclr_dbc(np.zeros(2700), 2560, lte.TRANSIENT_SPACING)
+
+
+def test_cutoff_share_known_answer():
+    time = np.linspace(0, 1, 100001)
+    current = 3e-3 * (1 + np.sin(2 * np.pi * time))
+    # under a tenth of the bias where sin < -0.9
+    share = lte.cutoff_fraction(time, current, 0.3e-3)
+    assert share == pytest.approx((math.pi - 2 * math.asin(0.9)) / (2 * math.pi), abs=1e-3)
+    assert lte.cutoff_fraction(time, current + 1e-3, 0.3e-3) == 0.0
+    with pytest.raises(lte.RecordError):
+        lte.cutoff_fraction(time[::-1], current, 0.3e-3)
+    with pytest.raises(lte.RecordError):
+        lte.cutoff_fraction(time, current[:-1], 0.3e-3)

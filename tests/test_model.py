@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -121,12 +122,20 @@ def test_third_harmonic_ratio_against_a_transform():
         qmod.third_harmonic_ratio(0, 1, amplitude)
 
 
-def sweep_tables(g1, g3, follower_c3=0.0):
+def sweep_tables(g1, g3, follower_c3=0.0, g2=0.0, remix=0.0, impedance=(0j, 0j, 0j)):
     vd = np.linspace(-0.8, 0.8, 401)
     side = np.linspace(-0.35, 0.35, 351)
+    common = 3e-3 + g2 * vd ** 2
+
+    def table(level):
+        current = (g1 + remix * (level - 0.4)) * vd + g3 * vd ** 3
+        return np.column_stack([vd, common + current / 2, common - current / 2,
+                                np.full_like(vd, level), np.full_like(vd, level)])
+
     current = g1 * vd + g3 * vd ** 3
     return {
-        "gate": 1.0 + 0j, "gm_vd": vd, "gm_ip": 3e-3 + current / 2, "gm_in": 3e-3 - current / 2,
+        "gate": 1.0 + 0j, "gm_vd": vd, "gm_ip": common + current / 2, "gm_in": common - current / 2,
+        "gm_high": table(0.42), "gm_low": table(0.38), "cm_impedance": list(impedance),
         "follower_in": side, "follower_out": 0.35 + 0.98 * side + follower_c3 * side ** 3,
     }
 
@@ -135,20 +144,35 @@ def test_model_counter_im3_from_sweeps():
     import model_bench
 
     # g3/g1 = -4 at a 0.1 V RF amplitude is -40 dBc, with a linear follower
-    g1, g3, hd3, cim3 = model_bench.counter_im3(sweep_tables(0.05, -0.2), 0.1, 0.12)
-    assert g1 == pytest.approx(0.05, rel=1e-6)
-    assert g3 == pytest.approx(-0.2, rel=1e-4)
-    assert abs(hd3) < 1e-9
-    assert cim3 == pytest.approx(-40.0, abs=0.01)
+    result = model_bench.counter_im3(sweep_tables(0.05, -0.2), 0.1, 0.12)
+    assert result["g1"] == pytest.approx(0.05, rel=1e-6)
+    assert result["g3"] == pytest.approx(-0.2, rel=1e-4)
+    assert abs(result["hd3"]) < 1e-9
+    assert result["cim3_dbc"] == pytest.approx(-40.0, abs=0.01)
+    assert result["static_dbc"] == pytest.approx(-40.0, abs=0.01)
 
 
 def test_model_counter_im3_adds_the_follower():
     import model_bench
 
     # per-side c3 of -0.4 is -0.1 on the differential input, HD3 (1/4)(0.1/0.98)(0.12^2) = -68.7 dBc
-    _, _, hd3, cim3 = model_bench.counter_im3(sweep_tables(0.05, 0.0, follower_c3=-0.4), 0.1, 0.12)
-    assert 20 * math.log10(abs(hd3)) == pytest.approx(-68.70, abs=0.02)
-    assert cim3 == pytest.approx(-68.70, abs=0.02)
+    result = model_bench.counter_im3(sweep_tables(0.05, 0.0, follower_c3=-0.4), 0.1, 0.12)
+    assert 20 * math.log10(abs(result["hd3"])) == pytest.approx(-68.70, abs=0.02)
+    assert result["cim3_dbc"] == pytest.approx(-68.70, abs=0.02)
+
+
+def test_model_counter_im3_adds_the_remix():
+    import model_bench
+
+    # g2 0.1 A/V2, remix 0.2 A/V2, 30 ohm at both beats and none at DC: g3 of 0.6 A/V3 from the
+    # remix alone, (3/4) 0.6 (0.1^2) (0.1/3) / 0.05 = -30.46 dBc
+    tables = sweep_tables(0.05, 0.0, g2=0.1, remix=0.2, impedance=(0j, 30 + 0j, 30 + 0j))
+    result = model_bench.counter_im3(tables, 0.1, 0.12)
+    assert result["g2"] == pytest.approx(0.1, rel=1e-6)
+    assert result["remix"] == pytest.approx(0.2, rel=1e-6)
+    assert result["g3_remix"] == pytest.approx(0.6, rel=1e-6)
+    assert result["cim3_dbc"] == pytest.approx(-30.46, abs=0.01)
+    assert result["static_dbc"] < -200
 
 
 def test_model_lo_feed_is_the_even_part(tmp_path):
@@ -165,3 +189,140 @@ def test_model_lo_feed_is_the_even_part(tmp_path):
     (tmp_path / "rf3.txt").write_text("0 0.4\n")
     with pytest.raises(Exception):
         model_bench.lo_feed(tmp_path)
+
+
+# COMMON-MODE REMIX
+def test_remix_matches_a_time_domain_product():
+    # One period of 4096 points, wanted tone on bin 129 and image on bin 383, so that the beat
+    # lands on bin 254, the double on 258 and the counter tone on 125.
+    points = 4096
+    t = np.arange(points) / points
+    a, b = 0.1, 0.04
+    v = a * np.cos(2 * np.pi * 129 * t) + b * np.cos(2 * np.pi * 383 * t + 0.7)
+    g1, g2, remix = 0.05, 0.08, 0.3
+    impedance = {0: -4.0, 254: 20 + 10j, 258: 5 - 30j}
+
+    lines = np.fft.rfft(g2 * v ** 2)
+    shaped = np.zeros_like(lines)
+    for line, value in impedance.items():
+        shaped[line] = lines[line] * value
+    drain = np.fft.irfft(shaped, points)
+    current = g1 * v + remix * drain * v
+    product = 2 * abs(np.fft.rfft(current)[125]) / points
+
+    g3_sweep = remix * g2 * impedance[0]
+    g3 = g3_sweep + qmod.remix_g3(g2, remix, impedance[0], impedance[254], impedance[258])
+    assert product == pytest.approx(0.75 * abs(g3) * a * a * b, rel=1e-9)
+
+    # swapping the two beats or dropping the conjugate changes the answer
+    swapped = g3_sweep + qmod.remix_g3(g2, remix, impedance[0], impedance[258], impedance[254])
+    assert abs(abs(swapped) - abs(g3)) > 0.1 * abs(g3)
+
+
+def test_remix_is_nothing_with_a_flat_impedance():
+    assert qmod.remix_g3(0.1, 0.2, 25 + 5j, 25 + 5j, 25 - 5j) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_remix_slope_known_answer_and_refusal():
+    assert qmod.remix_slope(0.052, 0.048, 0.42, 0.38) == pytest.approx(0.1)
+    assert qmod.remix_slope(0.048, 0.052, 0.38, 0.42) == pytest.approx(0.1)
+    with pytest.raises(ValueError):
+        qmod.remix_slope(0.05, 0.05, 0.4, 0.4)
+
+
+def test_even_fit_known_answer():
+    x = np.linspace(-0.5, 0.5, 201)
+    c0, c2 = qmod.even_coefficients(x, 3e-3 + 0.07 * x ** 2 + 0.5 * x ** 4 + 0.02 * x, 0.5)
+    assert c0 == pytest.approx(3e-3, rel=1e-9)
+    assert c2 == pytest.approx(0.07, rel=1e-9)
+    with pytest.raises(ValueError):
+        qmod.even_coefficients(x, x, 0.001)
+
+
+# PATH CURVES AND THE CHAIN DECK
+def write_curves(folder, c1, c3, quadrature=0.0):
+    import model_bench
+    import pathgain
+
+    time = np.linspace(0, pathgain.WINDOW_START + 9 / qmod.F_LO, 8000)
+    carrier = np.cos(2 * np.pi * qmod.F_LO * time + 0.4)
+    shifted = np.sin(2 * np.pi * qmod.F_LO * time + 0.4)
+    for path in ("ip", "qp"):
+        for index, level in enumerate(model_bench.curve_levels()):
+            tone = c1 * level + c3 * level ** 3
+            wave = 1e-3 * carrier + tone * carrier + quadrature * level ** 3 * shifted
+            np.savetxt(folder / f"curve_{path}{index}.txt", np.column_stack([time, 0.4 + wave / 2, 0.4 - wave / 2]))
+
+
+def test_path_hd3_known_answer(tmp_path):
+    import model_bench
+
+    # c3/c1 = -2 at 0.12 V is (1/4)(2)(0.0144) = 0.0072, -42.85 dBc, whatever the LO feed
+    write_curves(tmp_path, 0.75, -1.5)
+    hd3 = model_bench.path_hd3(tmp_path, 0.12)
+    assert 20 * math.log10(abs(hd3)) == pytest.approx(-42.85, abs=0.01)
+
+    # the same c3 in quadrature gives the same size
+    write_curves(tmp_path, 0.75, 0.0, quadrature=1.5)
+    assert 20 * math.log10(abs(model_bench.path_hd3(tmp_path, 0.12))) == pytest.approx(-42.85, abs=0.01)
+
+
+def test_path_hd3_refuses_a_missing_run(tmp_path):
+    import model_bench
+
+    write_curves(tmp_path, 0.75, -1.5)
+    (tmp_path / "curve_qp3.txt").unlink()
+    with pytest.raises(Exception):
+        model_bench.path_hd3(tmp_path, 0.12)
+
+
+def test_model_counter_im3_takes_the_path_hd3_in_place_of_the_follower():
+    import model_bench
+
+    tables = sweep_tables(0.05, 0.0, follower_c3=-0.4)
+    result = model_bench.counter_im3(tables, 0.1, 0.12, path_hd3=1e-3 + 0j)
+    assert result["cim3_dbc"] == pytest.approx(-60.0, abs=0.01)
+    assert result["static_dbc"] == pytest.approx(-68.70, abs=0.02)
+
+
+def test_chain_deck_keeps_added_lines(tmp_path, monkeypatch):
+    import harness
+    import model_bench
+
+    root = tmp_path / "root"
+    (root / "benches").mkdir(parents=True)
+    (root / "benches" / "chain.sp").write_text(
+        "Chain title\n.include spice/recqmod.spice\n.param duty=0.5\n.save v(vdet)\n"
+        ".control\nmeas tran lo_edge when v(lo0)=0.9 rise=1\necho \"lo_edge = $&lo_edge\"\n.endc\n.end\n")
+    monkeypatch.setattr(harness, "ROOT", root)
+
+    class Corner:
+        header = Path("/corner/header.spice")
+        netlist = Path("/corner/netlist.spice")
+
+    lines = model_bench.chain_deck(Corner()).splitlines()
+    assert lines[0] == "Chain title"
+    assert lines[1:4] == [".include /corner/header.spice", ".include /corner/netlist.spice",
+                          f".include {root / 'spice' / 'recqmod.spice'}"]
+    assert ".param duty=0.5" in lines and ".save v(vdet)" in lines
+    assert "meas tran lo_edge when v(lo0)=0.9 rise=1" in lines
+    assert ".include spice/recqmod.spice" not in lines
+
+    (root / "benches" / "chain.sp").write_text("Chain title\n.include other.spice\n.end\n")
+    with pytest.raises(harness.BenchError):
+        model_bench.chain_deck(Corner())
+
+
+def test_chain_figures_take_the_last_baseband_period(tmp_path):
+    import model_bench
+
+    time = np.arange(0, 482.86e-9, 2e-12)
+    wanted = 0.3 * np.cos(2 * np.pi * (qmod.F_LO + qmod.F_BB) * time)
+    counter = 0.003 * np.cos(2 * np.pi * (qmod.F_LO - 3 * qmod.F_BB) * time)
+    # a start-up burst ahead of the last period must not count
+    burst = np.where(time < 250e-9, 0.1 * np.cos(2 * np.pi * qmod.F_LO * time), 0.0)
+    np.savetxt(tmp_path / "rfout.txt", np.column_stack([time, wanted + counter + burst]))
+    figures = model_bench.chain_figures(tmp_path)
+    assert figures["cim3_dbc"] == pytest.approx(-40.0, abs=0.05)
+    assert figures["wanted_dbm"] == pytest.approx(qmod.power_dbm(0.3), abs=0.01)
+    assert figures["lo_leak_dbc"] < -80

@@ -2,7 +2,7 @@ CONFIG := signoff/recqmod.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: sim check test signoff blocks corners lock plots layout lte mismatch-long
+.PHONY: sim check test signoff blocks corners lock plots layout lte mismatch-long duty
 
 # Chain transient at the typical corner
 sim: layout
@@ -74,6 +74,12 @@ lock:
 lte: layout
 	signoff sim $(CONFIG) lte --corner tt,ff_hot -j 2 --out build/lte
 	$(PYTHON) doc/records.py lte build/lte/spec/lte/tt/command.log build/lte/spec/lte/ff_hot/command.log
+
+# Chain against the clock's duty at tt and ss_cold (not part of check)
+DUTY_CYCLES ?= 0.48,0.49,0.5,0.51,0.52
+duty: layout
+	signoff sim $(CONFIG) chain --corner tt,ss_cold --at duty=$(DUTY_CYCLES) -j 4 --out build/duty
+	$(PYTHON) doc/records.py duty build/duty/spec/values.csv
 
 # Mismatch bench at ss_cold with more fixed-seed samples than CI, about 50 minutes on 3 cores
 MISMATCH_SAMPLES ?= 100

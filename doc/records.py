@@ -122,13 +122,36 @@ def lte_table(paths):
     return "\n".join(out)
 
 
+def duty_table(path, row="image_rejection"):
+    """One line a clock duty, one column a corner, from runs made with --at duty=..."""
+    table = {}
+    for value, where, _ in read_values(path).get(row, []):
+        match = re.fullmatch(r"(\S+) duty=([0-9.]+)", where)
+        if match is None:
+            raise RecordError(f"{path}: {row} at {where!r} has no duty")
+        table.setdefault(float(match.group(2)), {})[match.group(1)] = value
+    if not table:
+        raise RecordError(f"{path}: no values for {row}")
+    corners = sorted({corner for line in table.values() for corner in line})
+    out = ["| Clock duty (%) | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for duty in sorted(table):
+        missing = [corner for corner in corners if corner not in table[duty]]
+        if missing:
+            raise RecordError(f"{path}: duty {duty} has no value at {', '.join(missing)}")
+        out.append(f"| {100 * duty:g} | " + " | ".join(f"{table[duty][corner]:.1f}" for corner in corners) + " |")
+    return "\n".join(out)
+
+
 def main(argv):
     if len(argv) >= 3 and argv[1] == "mismatch" and len(argv) == 3:
         print(mismatch_table(argv[2]))
     elif len(argv) >= 3 and argv[1] == "lte":
         print(lte_table(argv[2:]))
+    elif len(argv) == 3 and argv[1] == "duty":
+        print(duty_table(argv[2]))
     else:
-        raise SystemExit("usage: records.py mismatch VALUES.csv | records.py lte COMMAND.log ...")
+        raise SystemExit("usage: records.py mismatch VALUES.csv | records.py lte COMMAND.log ... | "
+                         "records.py duty VALUES.csv")
 
 
 if __name__ == "__main__":

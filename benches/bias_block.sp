@@ -34,10 +34,10 @@ XDQP oqp vdd_fol sky130_fd_pr__model__parasitic__diode_pw2dn area=1034.55 perim=
 XDQN oqn vdd_fol sky130_fd_pr__model__parasitic__diode_pw2dn area=1034.55 perim=219.4
 
 * TRANSCONDUCTOR ON VGM AND VCAS
-* The RF nodes are held at 0.35 V through 25 ohm with every LO phase low. The
-* IREF step moves VCMBB, and with the switches on the follower outputs carry
-* that step through the coupling capacitors onto VGM, which hides the loop's
-* own response behind a step of its own size.
+* The RF nodes are held at 0.35 V through 25 ohm with every LO phase low, so
+* that VGM shows its replica loop alone. With a switch pair on, the 20 mV or so
+* that VCMBB moves at the IREF step reached VGM through the follower outputs and
+* the coupling capacitors, and VGM's own step is under 2.5 mV.
 Xmix oip oin oqp oqn rfp rfn 0 0 0 0 0 mixer_switches
 Vhold hold 0 pwl(0 0 5n 0.35)
 Rholdp hold rfp 25

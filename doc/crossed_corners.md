@@ -137,8 +137,9 @@ window, and at ff_hot_rhigh the highest was 0.467 V, over its 0.45 V edge, altho
 differential readings were good at both. The level window is now 0.22 to 0.50 V, 30 mV beyond
 the spread below, and the screening rests on the differential readings (within 5 mV of 95 mV for
 q0 - q2 and of -57 mV for q1 - q3), the drift of each held level and the all-off drop. Both
-planted defects are caught by these (an open switch by its drift and its differential reading, a
-weak follower by its differential reading), not by the level window.
+planted defects fail on these readings whatever the level window. At ss_cold the open switch
+reads a q0 - q2 difference of -336 mV and a drift of 70 mV in its held state, and the weak
+follower reads 13 mV for q0 - q2 against 95 mV.
 
 | Corner | Netlist | Least level (V) | Greatest level (V) | q0 - q2 (mV) | q1 - q3 (mV) | All-off drop (mV) | Greatest drift (mV) | failures |
 |---|---|---|---|---|---|---|---|---|

@@ -170,3 +170,56 @@ Notes on each:
 | attempt 7 power | `signoff sim CONFIG chain --corner tt --schematic` against `signoff sim signoff/recqmod.toml chain --corner tt --schematic` |
 | attempt 8 | `signoff sim CONFIG noise --corner tt`, and `chain --corner ss_hot --schematic` |
 | attempt 9 | `signoff sim CONFIG lo_block --corner tt,ff_hot` against `signoff sim signoff/recqmod.toml lo_block --corner tt,ff_hot` |
+
+## Attempt 10
+
+We shortened the follower channel from L = 0.5 to 0.3 um at the same 1000 um (100 fingers of
+10 um), with the VCMBB replica XMCM in bias_gen shortened to match (l from 0.5 to 0.3 um at
+w = 10 um), so that the followers keep their level. The sinks, the filter and the current are
+unchanged. Every run is on the schematic, with scratch configurations under build/ whose
+`schematic` keys point at the changed follower_quad and bias_gen, and each is set against the
+committed cells run the same way.
+
+| Figure | Run | Committed cells | Attempt 10 | Limit |
+|---|---|---|---|---|
+| Output noise, held | noise, tt | -147.68 dBc/Hz | -148.27 dBc/Hz | at most -150 |
+| Output noise, fold total | noise, tt | -147.68 dBc/Hz | -148.26 dBc/Hz | |
+| Followers and sinks, held and fold | noise, tt | -151.38, -151.39 dBc/Hz | -152.86, -152.82 dBc/Hz | |
+| Wanted sideband in the noise bench | noise, tt | -6.55 dBm | -6.28 dBm | |
+| Follower gain | follower_block, ff_hot | 0.9796 | 0.9770 | at least 0.97 |
+| Follower gain, least of tt, ss_cold, ss_hot, ff_hot | follower_block | 0.9796 (ff_hot) | 0.9770 (ff_hot) | at least 0.97 |
+| Follower level, switches open | bias_block, tt and ss_hot | 0.367, 0.419 V | 0.372, 0.423 V | |
+| Sink Vds at an LTE trough | bb_block, ss_cold_rlow | 136.0 mV | 138.8 mV | saturated (Vdsat near 85 mV) |
+| Follower pair offset, worst of 30 samples | mismatch, ss_cold | 0.707 mV (mean 0.223, sigma 0.163) | 0.865 mV (mean 0.265, sigma 0.204) | at most 2.5 mV |
+| I/Q gain mismatch, worst of 30 samples | mismatch, ss_cold | 2.71% | 2.74% | at most 4% |
+| Image rejection, worst of 30 samples | mismatch, ss_cold | 37.2 dBc | 37.1 dBc | at least 30 |
+| LO leakage, worst of 30 samples | mismatch, ss_cold | -43.5 dBc | -41.8 dBc | at most -30 |
+| Wanted sideband | chain, tt | -6.42 dBm | -6.26 dBm | at least -10 |
+| Wanted sideband | chain, ss_hot | -8.57 dBm | -8.42 dBm | at least -10 |
+| Supply power | chain, tt | 38.68 mW | 38.71 mW | at most 40 |
+| Supply power | chain, ss_hot | 33.31 mW | 33.33 mW | at most 40 |
+| Counter-IM3 | chain, tt and ss_hot | -57.1, -53.3 dBc | -57.2, -53.2 dBc | at most -40 |
+
+The follower line falls by 1.5 dB and the total by 0.59 dB, which leaves the row 1.73 dB short.
+Part of the gain is the wanted sideband, which rises by 0.27 dB in the noise bench. The costs are
+small. The follower gain at ff_hot drops by 0.0026 and stays 0.007 over its limit. The pair
+offset grows by 1.22 times at the worst sample and 1.25 times in sigma, against 1.29 for the
+inverse square root of the gate area. The replica must take the follower's length so that the
+level holds, and with it the level stays within 5 mV of the committed cells at tt and ss_hot, so
+the sink headroom at an LTE trough moves by only 3 mV.
+
+We did not adopt it. It leaves the row 1.7 dB short, and adopting it means redrawing the
+follower rows of layout/follower_quad.tcl, which are drawn on a 0.79 um finger pitch for 0.5 um
+gates that the sinks keep, taking the benches' well-diode areas again from the new p-wells, and
+showing every met row again on the new extraction. The runs above cover the chain at tt and
+ss_hot only. The chain at ss_cold and ff_hot, the model bench and the DC test were not run with
+it.
+
+| Run | Command | Wall time |
+|---|---|---|
+| noise | `signoff sim CONFIG noise --corner tt --schematic`, CONFIG build/attempt10/recqmod.toml, against `signoff sim signoff/recqmod.toml noise --corner tt --schematic` | 109 s, 116 s, one core each |
+| follower gain | `signoff sim CONFIG follower_block --corner tt,ss_cold,ss_hot,ff_hot --schematic`, CONFIG a copy of signoff/follower_quad.toml with the changed cell and its bench's replica XMCM at l = 0.3 um, against signoff/follower_quad.toml | 2 s for the four corners |
+| follower level | `signoff sim CONFIG bias_block --corner tt --schematic` and `--corner ss_hot`, CONFIG build/attempt10/recqmod.toml, against signoff/crossed.toml bias_block | 4 s, 6 s |
+| sink headroom | `signoff sim CONFIG bb_block --corner ss_cold_rlow --schematic`, CONFIG a copy of signoff/crossed.toml with the changed cells and the bb_block deck's replica XMCM at l = 0.3 um, against signoff/crossed.toml | 24 s each |
+| offset | `signoff sim CONFIG mismatch --corner ss_cold --schematic --samples 30 -j 2`, against signoff/recqmod.toml the same way | 1481 s and 1253 s on two cores |
+| chain | `signoff sim CONFIG chain --corner tt --schematic` and `--corner ss_hot`, against signoff/recqmod.toml the same way | 442 to 508 s each |

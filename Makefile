@@ -50,7 +50,8 @@ CROSSED_SKEW := sf_cold_lv sf_cold_hv sf_hot_lv sf_hot_hv fs_cold_lv fs_cold_hv 
 CROSSED_RUNS := $(CROSSED_SUPPLY:%=lo_block/%) $(CROSSED_SKEW:%=lo_block/%) \
 	$(CROSSED_SUPPLY:%=bb_block/%) $(CROSSED_RC:%=bb_block/%) \
 	$(CROSSED_SUPPLY:%=rf_block/%) $(CROSSED_RC:%=rf_block/%) \
-	$(addprefix bias_block/,tt ss_cold ss_hot ff_hot $(CROSSED_SUPPLY) $(CROSSED_RC) $(CROSSED_SKEW))
+	$(addprefix bias_block/,tt ss_cold ss_hot ff_hot $(CROSSED_SUPPLY) $(CROSSED_RC) $(CROSSED_SKEW)) \
+	$(CROSSED_RC:%=dctest/%)
 
 .PHONY: crossed
 crossed:

@@ -84,15 +84,17 @@ def read_values(text, names):
 class Run:
     """One ngspice process on a deck in the corner's folder, started at once and read by finish."""
 
-    def __init__(self, corner, name, text, timeout=3000):
+    def __init__(self, corner, name, text, timeout=3000, folder=None):
+        folder = corner.folder if folder is None else folder
+        folder.mkdir(parents=True, exist_ok=True)
         self.name = name
         self.timeout = timeout
-        self.log = corner.folder / f"{name}.log"
-        path = corner.folder / f"{name}.sp"
+        self.log = folder / f"{name}.log"
+        path = folder / f"{name}.sp"
         path.write_text(text)
-        self.stdout = corner.folder / f"{name}.stdout"
+        self.stdout = folder / f"{name}.stdout"
         with open(self.stdout, "w") as handle:
-            self.process = subprocess.Popen(["ngspice", "-b", path.name], cwd=corner.folder,
+            self.process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder,
                                             stdout=handle, stderr=subprocess.STDOUT, text=True)
 
     def stop(self):

@@ -24,6 +24,7 @@ import harness  # noqa: E402
 import pathgain  # noqa: E402
 
 CHAIN_TIMEOUT = 3600
+FEED_SETTLE = 80e-9
 CURVE_LEVELS = (0.06, 0.12, 0.18)
 CURVE_SPAN = 0.2
 
@@ -72,6 +73,11 @@ def path_curve_control():
             lines += [f"alter vac{path} dc = {level / 2}", f"alter vac{other} dc = {-level / 2}",
                       f"tran 4p {stop} 0 4p", f"wrdata curve_{path}{index}.txt v(xdut.rfp) v(xdut.rfn)"]
         lines += [f"alter vac{path} dc = 0", f"alter vac{other} dc = 0"]
+
+    # The gates' common mode recovers from the LO start with a time constant near 10 ns, and
+    # the RF node carries a decaying f_LO until it has, so the feed is read after 80 ns.
+    lines += [f"tran 4p {FEED_SETTLE + stop - pathgain.WINDOW_START} 0 4p",
+              "wrdata feed.txt v(xdut.rfp) v(xdut.rfn)"]
     return "\n".join(lines)
 
 
@@ -149,18 +155,12 @@ def counter_im3(tables, rf_amplitude, follower_amplitude, path_hd3=None):
 
 
 def lo_feed(folder):
-    """RF-node f_LO with no baseband: the even part of each path's pair of DC runs.
+    """RF-node f_LO with no baseband, after the gates have settled from the LO start.
 
-    It holds the follower offsets and the switches' LO feedthrough, as the transient left them.
+    It holds the follower offsets and the switches' LO feedthrough.
     """
-    feeds = []
-    for runs in ((0, 1), (2, 3)):
-        tones = []
-        for index in runs:
-            data = spectrum.read_wrdata(folder / f"rf{index}.txt", columns=3)
-            tones.append(pathgain.fundamental(data[:, 0], data[:, 1] - data[:, 2], pathgain.WINDOW_START))
-        feeds.append((tones[0] + tones[1]) / 2)
-    return abs((feeds[0] + feeds[1]) / 2)
+    data = spectrum.read_wrdata(folder / "feed.txt", columns=3)
+    return abs(pathgain.fundamental(data[:, 0], data[:, 1] - data[:, 2], FEED_SETTLE))
 
 
 def model_figures(corner):
@@ -192,14 +192,15 @@ def model_figures(corner):
 
 def main():
     corner = harness.Corner()
-    chain_run = harness.Run(corner, "chain", chain_deck(corner), CHAIN_TIMEOUT)
+    chain_folder = corner.folder / "chain"
+    chain_run = harness.Run(corner, "chain", chain_deck(corner), CHAIN_TIMEOUT, chain_folder)
     try:
         model = model_figures(corner)
     except BaseException:
         chain_run.stop()
         raise
     chain_run.finish(["power_mw"])
-    chain = chain_figures(corner.folder)
+    chain = chain_figures(chain_folder)
     cim3 = model["cim3"]
     beat, double = model["cm_impedance"][1:]
 

@@ -93,9 +93,10 @@ ac lin 1 705.46875meg 705.46875meg
 let cin_ff = 1e15*imag((v(sp)-v(rfp))/25/v(rfp))/(2*pi*frequency)
 echo "cin_ff = $&cin_ff"
 
-* An LTE signal with the tone's rms (9.4 dB crest) peaks at 98.8 mV a side
-* on the RF node. Its peak at the gate must stay under lte_limit_mv.
-let lte_peak_mv = 98.8*mag((v(xgm.gp)-v(xgm.gn))/(v(rfp)-v(rfn)))
+* The 16-tone LTE record on transistors (make lte, 9.36 dB crest at the
+* tone's rms) peaks at 349 mV differential on the RF node at tt, 174.4 mV
+* a side. Above lte_limit_mv at the gate the far side of the pair cuts off.
+let lte_peak_mv = 174.4*mag((v(xgm.gp)-v(xgm.gn))/(v(rfp)-v(rfn)))
 echo "lte_peak_mv = $&lte_peak_mv"
 
 * TANK

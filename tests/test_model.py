@@ -175,18 +175,16 @@ def test_model_counter_im3_adds_the_remix():
     assert result["static_dbc"] < -200
 
 
-def test_model_lo_feed_is_the_even_part(tmp_path):
+def test_model_lo_feed_after_the_settling(tmp_path):
     import model_bench
-    import pathgain
 
-    time = np.linspace(0, pathgain.WINDOW_START + 9 / qmod.F_LO, 8000)
+    time = np.linspace(0, model_bench.FEED_SETTLE + 9 / qmod.F_LO, 60000)
     carrier = np.cos(2 * np.pi * qmod.F_LO * time)
-    for index, (feed, signal) in enumerate(((2e-3, 0.05), (2e-3, -0.05), (1e-3, 0.05), (1e-3, -0.05))):
-        rfp = 0.4 + (feed + signal) * carrier / 2
-        rfn = 0.4 - (feed + signal) * carrier / 2
-        np.savetxt(tmp_path / f"rf{index}.txt", np.column_stack([time, rfp, rfn]))
+    # a decaying start-up tone ahead of the window must not count
+    wave = (1.5e-3 + 0.05 * np.exp(-time / 2e-9)) * carrier
+    np.savetxt(tmp_path / "feed.txt", np.column_stack([time, 0.4 + wave / 2, 0.4 - wave / 2]))
     assert model_bench.lo_feed(tmp_path) == pytest.approx(1.5e-3, rel=1e-3)
-    (tmp_path / "rf3.txt").write_text("0 0.4\n")
+    (tmp_path / "feed.txt").write_text("0 0.4\n")
     with pytest.raises(Exception):
         model_bench.lo_feed(tmp_path)
 

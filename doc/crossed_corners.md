@@ -99,32 +99,48 @@ Every run passed its own checks. Two figures move outside the locked span:
   The sink's Vdsat at that operating point is about 85 mV, so it stays in saturation. The
   smallest margin over Vdsat is at ss_hot_rlow (152 mV against about 119 mV).
 
+The trough column takes 2.09 times the tone swing, the plan's 9.4 dB crest against the tone's
+3 dB, and reads high. The 16-tone record on transistors (doc/lte_record.md) takes the sink to
+134 mV at tt and 115 mV at ff_hot, 60 and 46 mV under the column, and at ff_hot 3 mV under the
+replica Vdsat of 118 mV, so the sink leaves saturation at the deepest trough there. The crossings
+were not run with the record.
+
 ## RF
 
 The pair current and gm are those of one side, biased by the bench's replica from an ideal
-current. The LTE limit is Vov_eff (1 + gm Rs) and the LTE peak is the gate swing of an LTE signal
-with the tone's rms.
+current. The LTE limit is Vov_eff (1 + gm Rs), the gate swing a side at which the far side of the
+pair runs out of current. The LTE peak at the gate is the 16-tone record's RF-node peak on
+transistors at tt (174.4 mV a side, doc/lte_record.md) times each run's gate ratio. These runs
+took 98.8 mV a side, so the column below is their figure times 174.4 / 98.8, which matches the
+record's own gate peak at tt (161 mV) and reads 2.4 mV over it at ff_hot (156.5 mV).
 
 | Corner | Pair current (mA) | gm (mS) | Degeneration (ohm) | LTE limit at the gate (mV) | LTE peak at the gate (mV) | Tank f0 (MHz) | Detuning (dB) | Detector step (mV) | Wanted (dBm) | Counter-IM3 (dBc) | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt (locked) | 3.16 | 53.3 | 5.13 | 151 | 91 | 710 | -0.00 | 266 | -6.38 | -59.1 | pass |
-| ss_cold (locked) | 3.14 | 59.8 | 5.75 | 141 | 92 | 673 | -0.24 | 328 | -6.37 | -54.9 | pass |
-| ss_hot (locked) | 3.14 | 51.0 | 5.88 | 160 | 92 | 672 | -0.25 | 203 | -7.51 | -57.9 | pass |
-| ff_hot (locked) | 3.22 | 47.8 | 4.50 | 164 | 90 | 751 | -0.51 | 170 | -7.33 | -60.2 | pass |
-| ss_cold_hv | 3.16 | 60.1 | 5.75 | 141 | 92 | 675 | -0.21 | 346 | -6.27 | -55.2 | pass |
-| ff_hot_lv | 3.19 | 47.3 | 4.50 | 163 | 90 | 749 | -0.47 | 162 | -7.42 | -59.7 | pass |
-| ff_cold_hv | 3.21 | 63.1 | 4.40 | 130 | 90 | 752 | -0.54 | 325 | -5.33 | -53.2 | pass |
-| ss_cold_rlow | 3.16 | 60.3 | 4.40 | 133 | 90 | 747 | -0.44 | 296 | -5.30 | -50.5 | pass |
-| ss_hot_rlow | 3.15 | 51.2 | 4.50 | 152 | 90 | 746 | -0.41 | 182 | -6.49 | -53.5 | pass |
-| ff_hot_rhigh | 3.21 | 48.0 | 5.88 | 172 | 92 | 676 | -0.19 | 199 | -8.07 | -60.5 | pass |
-| tt_rhigh | 3.15 | 53.1 | 5.80 | 155 | 92 | 674 | -0.21 | 257 | -7.19 | -59.6 | pass |
-| tt_rlow | 3.17 | 53.5 | 4.44 | 146 | 90 | 749 | -0.48 | 228 | -6.22 | -56.9 | pass |
+| tt (locked) | 3.16 | 53.3 | 5.13 | 151 | 161 | 710 | -0.00 | 266 | -6.38 | -59.1 | pass |
+| ss_cold (locked) | 3.14 | 59.8 | 5.75 | 141 | 162 | 673 | -0.24 | 328 | -6.37 | -54.9 | pass |
+| ss_hot (locked) | 3.14 | 51.0 | 5.88 | 160 | 162 | 672 | -0.25 | 203 | -7.51 | -57.9 | pass |
+| ff_hot (locked) | 3.22 | 47.8 | 4.50 | 164 | 159 | 751 | -0.51 | 170 | -7.33 | -60.2 | pass |
+| ss_cold_hv | 3.16 | 60.1 | 5.75 | 141 | 162 | 675 | -0.21 | 346 | -6.27 | -55.2 | pass |
+| ff_hot_lv | 3.19 | 47.3 | 4.50 | 163 | 159 | 749 | -0.47 | 162 | -7.42 | -59.7 | pass |
+| ff_cold_hv | 3.21 | 63.1 | 4.40 | 130 | 159 | 752 | -0.54 | 325 | -5.33 | -53.2 | pass |
+| ss_cold_rlow | 3.16 | 60.3 | 4.40 | 133 | 159 | 747 | -0.44 | 296 | -5.30 | -50.5 | pass |
+| ss_hot_rlow | 3.15 | 51.2 | 4.50 | 152 | 159 | 746 | -0.41 | 182 | -6.49 | -53.5 | pass |
+| ff_hot_rhigh | 3.21 | 48.0 | 5.88 | 172 | 162 | 676 | -0.19 | 199 | -8.07 | -60.5 | pass |
+| tt_rhigh | 3.15 | 53.1 | 5.80 | 155 | 162 | 674 | -0.21 | 257 | -7.19 | -59.6 | pass |
+| tt_rlow | 3.17 | 53.5 | 4.44 | 146 | 159 | 749 | -0.48 | 228 | -6.22 | -56.9 | pass |
 
-The transconductor holds its LTE margin at every crossing, with the least (130 mV against
-90 mV) at ff_cold_hv. The MIM corner moves the tank between 672 and 752 MHz and costs at most
+The record's gate peak is over the LTE limit at nine of the twelve corners, by up to 29 mV at
+ff_cold_hv (159 mV against 130 mV), and under it only at the three fast hot corners (ff_hot,
+ff_hot_lv and ff_hot_rhigh). Where it is over, the far side of the pair cuts off at the LTE
+peaks and the pair runs class-AB there. The transient at tt takes the far side down to 0.09 mA
+against a 3.06 mA bias, under a tenth of its bias for 0.29% of the period, and at ff_hot to
+0.19 mA against 3.31 mA. ACLR on transistors is -51.7 dBc at tt and -54.4 dBc at ff_hot
+(doc/lte_record.md). The MIM corner moves the tank between 672 and 752 MHz and costs at most
 0.54 dB at the wanted tone, and the detector step stays at 162 mV or more. These RF runs were
 made again after the cascodes became thick-oxide devices and the tank was retuned to 710 MHz at
-tt (signoff sim of signoff/crossed.toml rf_block at the twelve corners in one run).
+tt (signoff sim of signoff/crossed.toml rf_block at the twelve corners in one run), with the
+tank's half-coils still uncoupled. The coupled coil (k = 0.7) leaves the gate ratio and the LTE
+columns as they are.
 
 ## Bias loop
 

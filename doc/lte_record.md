@@ -1,132 +1,107 @@
-# LTE-like record through the model
+# LTE-like record on transistors
 
-The chain bench drives one tone, so it cannot show what an LTE uplink does to the transconductor
-peak current, the follower sink headroom at a trough, or the cascode voltage at a peak. We put an
-LTE-like multitone through the model instead, with every block table taken from a simulation at
-the same corner. The record, the model path and the figures are in model/lte.py, and
-benches/lte_bench.py runs the block simulations and prints the figures.
+The chain bench drives one tone, so it cannot show what an LTE uplink does to the transconductor,
+the cascodes and the follower sinks at the signal's peaks, nor the distortion that falls into the
+adjacent channel. `make lte` therefore runs one period of a 16-tone record through the whole
+circuit on transistors at tt and ff_hot, reads ACLR and the peak figures from that transient, and
+puts the same record through the model with its tables from block runs at the same corner.
+benches/lte_bench.py holds the bench and model/lte.py the record, the model path and the
+measurements.
 
 ## Record
 
-- 300 subcarriers at 15 kHz, at plus and minus 1 to 150 spacings around the centre, which stays
-  empty. The channel is 4.5 MHz wide and the record is complex baseband (I + jQ).
-- One period (66.7 us) on 4096 points, so the sample rate is 61.44 MHz.
-- Every subcarrier has the same amplitude and a phase drawn from numpy's default_rng(seed). The
-  bench takes the first seed from 0 to 199 whose crest factor (peak over rms of the complex
-  envelope) lies between 9 and 10 dB, and fails if none does. Seed 6 gives 9.80 dB.
-- The level matches the chain's tone in rms at the source: 141.4 mV rms of the complex envelope,
-  so each path carries 100 mV rms differential through 3 kohm a side.
+- 16 tones at 273.4375 kHz spacing (1.4 GHz / 5120), at plus and minus 1 to 8 spacings about the
+  centre, which stays empty. The outer tones sit at 2.19 MHz, inside the 4.5 MHz channel.
+- The period is 3.657 us and f_LO falls on line 2560 of it, so every tone and every product lands
+  on a line of one period.
+- Every tone has the same amplitude and a phase drawn from numpy's default_rng(seed). The bench
+  takes the first seed from 0 to 999 whose crest factor (peak over rms of the complex envelope,
+  where a single tone has 0 dB) lies between 9.2 and 9.6 dB, and fails if none does. Seed 171
+  gives 9.36 dB.
+- The record has the tone's rms at the source: 141.4 mV rms of the complex envelope, so each path
+  carries 100 mV rms differential through 3 kohm a side.
 
-The crest factor is taken on the complex envelope, where a tone has 0 dB, so the record's peak is
-9.8 dB above the tone's peak at the same rms. The plan's LTE check (DR11, and the 2.09 factor in
-benches/rf_block.sp and benches/bb_block.sp) takes its 9.4 dB as a crest of the RF signal against
-the tone's 3 dB, which puts the peak 6.4 dB above the tone's, 3.4 dB below this record's.
+Random phases on 16 tones seldom give more than 8 dB, and the first seed in the window is the
+172nd. The record peaks once a period, so it tests the peak that the crest factor names and not
+the statistics of a long LTE signal.
 
-The record also lies below 2.25 MHz, where the baseband filter passes nearly all of it, while the
-chain's tone at 5.47 MHz loses 1.3 dB (tt) in the filter. At the same source rms the record
-therefore reaches the RF node about 1.2 dB hotter than the tone.
+## Run
 
-## Model path
+The bench builds a deck around the top level with each source side at VCMBB plus or minus half of
+the record's I or Q part through 3 kohm, the clock through 50 ohm with 40 ps edges, and the loads
+of the chain bench. Reset and LOEN are held low for the operating point and released at 2 ns, and
+the clock starts at 3 ns. The transient runs at a 5 ps step to 300 ns plus one period, and the
+window is the last period. The chain's own start from a supply ramp is settled by 300 ns (its
+window moves by 0.0002 dB at tt), and this run starts from the operating point.
 
-Each step takes its parameters from a simulation of the whole netlist at the bench's corner. The
-two drawn cells are their extractions, the rest are schematics.
+ACLR is read from the RFOUT lines of the window: the power in 4.5 MHz at 5 MHz either side of
+f_LO against the power within 2.25 MHz of f_LO, and the worse side is printed. The same window
+gives the peak of the differential RF node and gate voltages, each side's drain current
+(the sum of the two pair devices' drain currents), the share of the period that a side spends
+under a tenth of its bias, the largest cascode Vds and the least follower sink Vds.
 
-| Step | Model | Taken from |
-|---|---|---|
-| Filter | first-order pole on I and on Q | roll-off at the tone against 1 kHz (path gain bench, ac) |
-| Followers | per-side DC transfer, differential output from plus and minus half the path | DC sweep of one source side by +/-0.35 V, LO0 held |
-| Sink headroom | sink Vds against the same sweep; Vdsat from a replica sink at the sink's own bias | same sweep; BSIM vdsat of the replica in the operating point |
-| Mixing | RF-node fundamental per volt of follower output, each path; LO third harmonic at a third, on the conjugate envelope | path gain bench (RF-node fundamental of a DC on each path) over the follower gain |
-| Transconductor | drain current per side and cascode source node against the differential gate voltage, evaluated over 32 points of each LO period | DC sweep of the gates by +/-0.8 V about VGM |
-| Gate ratio | gate over RF-node voltage | ac at f_LO + f_BB |
-| Tank and balun | linear: differential tank voltage per ampere of differential drain current at f_LO | ac tank over RF-node ratio, over the swept small-signal transconductance |
-
-The coupling capacitors block DC, so the transconductor sweep forces the gate nodes
-(xdut.xgm.gp and xdut.xgm.gn) about VGM through hierarchical node names. The forcing resistors sit
-at 1 Tohm during the operating point and the ac run and drop to 0.001 ohm for the sweep. The cascode
-voltage is the tank DC plus its swing at that LO phase, minus the cascode source node at the same
-gate voltage. ACLR is the fundamental drain current envelope's power in 4.5 MHz at plus and minus
-5 MHz against the wanted channel, and the worse side is printed.
-
-The model is static. It holds no RF-node hold or droop beyond the measured fundamental, no
-follower response to the switched load, and no tank or cascode memory. At tt its counter-IM3 from
-the same DC sweeps is 12.8 dB below the chain's (see below), so the ACLR figures here are an
-optimistic bound and not a prediction. The peak current, sink and cascode figures rest on the
-signal levels and the DC curves, and the model's wanted power is within 0.12 dB of the chain's
-at the four locked corners (model_agreement in the README's sign-off table).
+Before the transient the bench runs the model's block tables at the same corner (path gain,
+gate and tank ratios, the follower and transconductor DC sweeps) and puts the same record
+through the static model, whose ACLR and peak figures are printed beside the transient's.
 
 ## Results
 
-Figures from the model with block simulations of the extracted follower_quad and mixer_switches
-and the schematic of the other cells, after the cascode change below. They come from one run,
-`signoff sim signoff/recqmod.toml lte --corner ff_hot,tt,ss_cold,ss_hot -j 3` (the committed
-circuits), read from each corner's command.log. `make lte` runs the same bench at ff_hot and
-ss_cold.
+Both corners ran in one `make lte` on 2 cores (extracted follower_quad and mixer_switches, the
+other cells as schematics). The transients took 4184 s at tt and 4128 s at ff_hot, and the whole
+target 4497 s of wall time.
 
-| Figure | Unit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| ACLR, worse side | dBc | -71.9 | -56.9 | -60.8 | -67.1 |
-| Transconductor peak drain current a side | mA | 13.7 | 13.3 | 11.9 | 13.0 |
-| Transconductor bias a side | mA | 3.06 | 2.80 | 2.91 | 3.31 |
-| Least follower sink Vds | mV | 133.7 | 142.7 | 179.0 | 118.0 |
-| Sink Vdsat | mV | 99.0 | 83.4 | 118.4 | 118.3 |
-| Largest cascode Vds | V | 2.12 | 1.90 | 1.75 | 2.30 |
-| Static cascode Vds | V | 1.43 | 1.27 | 1.20 | 1.60 |
-| Peak tank swing a side | V | 0.849 | 0.731 | 0.640 | 0.829 |
-| Peak RF-node voltage, differential | mV | 408 | 397 | 383 | 402 |
-| Filter corner | MHz | 9.20 | 8.22 | 8.20 | 10.33 |
-
-Every run used the same record (seed 6, 300 tones, 9.80 dB crest).
-
-## Failures
-
-The first run of the record, on the circuits before this change, put the transconductor cascode
-(then sky130_fd_pr__nfet_01v8, a 1.8 V device) at 2.28 V drain to source at an LTE peak at ff_hot
-and 2.03 V at tt, with 1.48 V static. The SkyWater PDK documentation gives the nfet_01v8 SPICE
-models as valid for Vds from 0 to 1.95 V (docs/rules/device-details/nfet_01v8/index.rst of the
-skywater-pdk repository, "Operating Voltages where SPICE models are valid"). The kit installed
-under $PDK_ROOT/sky130A states no Vds limit for this device: its
-libs.tech/ngspice/parameters/invariant.spice lists vds_max only for the 20 V devices.
-
-No bias of a thin-oxide cascode fits. At ff_hot the tank sits at 1.94 V and swings 0.9 V a side,
-so the cascode source would have to sit above 0.9 V to keep the peak under 1.95 V, while the
-trough at 1.03 V needs it under about 0.88 V to keep the cascode saturated. The cascodes are
-therefore sky130_fd_pr__nfet_g5v0d10v5 devices (1000 um by 0.5 um a side, rated for 5 V on the
-gate and 10.5 V on the drain as the kit names it), with the bias replica's cascode of the same
-type and VCAS 0.6 V over VGM. Their source node sits at 0.34 V at tt, so the nfet_01v8 input pair
-keeps about 0.32 V of Vds against a Vdsat of 0.06 V. The thick devices added drain capacitance,
-and the tank's tuning capacitor was cut from 24.45 to 22.5 um square, which puts the tank at
-710 MHz at tt. The largest cascode Vds is now 2.30 V at ff_hot, under half its rating.
-
-At ff_hot the deepest trough takes the follower sink to 118.0 mV, at its replica Vdsat of
-118.3 mV, so the sink just reaches the edge of saturation there. With the record scaled 3.4 dB
-down, to the peak that the block benches take for an LTE signal, it keeps 178.5 mV (first run).
-At ss_cold the record's trough leaves 142.7 mV against 83.4 mV. This stays in signoff/pending.
-
-The peak drain current is four to five times the bias (11.9 to 13.7 mA against 2.80 to 3.31 mA).
-The pair is pseudo-differential, so the side that turns on carries the peak while the other side
-cuts off.
-
-## Model against the chain
-
-The model bench prints the model's counter-IM3 and LO leakage beside the chain's, from the same
-run. The counter-IM3 takes g1 and g3 from an odd fit of the swept transconductor curve over twice
-the tone's RF-node amplitude, and the follower's HD3 from its DC transfer. The LO leakage is the
-RF-node f_LO with no baseband, the even part of each path's pair of DC runs in the path gain
-bench, which holds the follower offsets and the switches' feedthrough. The figures below are
-from the sign-off run of commit 7cac735 (model bench, extracted core).
-
-| Corner | Wanted, model / chain (dBm) | Counter-IM3, model / chain (dBc) | LO leakage, model / chain (dBc) |
+| Figure | Unit | tt | ff_hot |
 |---|---|---|---|
-| tt | -6.70 / -6.55 | -76.4 / -56.7 | -75.8 / -75.2 |
-| ss_cold | -7.65 / -7.54 | -63.6 / -51.7 | -78.0 / -75.4 |
-| ss_hot | -8.92 / -8.72 | -67.8 / -53.0 | -78.3 / -74.7 |
-| ff_hot | -7.10 / -6.93 | -67.9 / -59.1 | -73.3 / -72.4 |
+| ACLR on transistors, worse side | dBc | -51.7 | -54.4 |
+| ACLR of the static model | dBc | -64.1 | -65.4 |
+| Wanted channel power at RFOUT | dBm | -5.36 | -6.07 |
+| RF-node peak, differential (model) | mV | 349 (393) | 344 (388) |
+| RF-node rms, differential | mV | 80.3 | 78.6 |
+| Gate peak, differential | mV | 322 | 313 |
+| Drain current peak a side (model) | mA | 11.5 (13.2) | 10.8 (12.6) |
+| Least drain current a side | mA | 0.092 | 0.189 |
+| Drain bias a side | mA | 3.06 | 3.31 |
+| Share of the period a side spends under a tenth of its bias | % | 0.29 | 0.09 |
+| Largest cascode Vds (model) | V | 2.16 (2.16) | 2.28 (2.27) |
+| Least follower sink Vds (model) | mV | 134 (142) | 115 (125) |
+| Sink Vdsat, replica at the sink's bias | mV | 99.0 | 118.3 |
+| Filter corner | MHz | 9.20 | 10.33 |
 
-On the circuits before the cascode change the whole swept curve, taken over each LO period
-rather than through g1 and g3, gave the same counter-IM3 as the fit within 1 dB at tt, so the
-gap is not a truncation of the fit. The RF block bench alone, driven by ideal sources with the
-LO third harmonic, gives -61.9 dBc at tt (doc/crossed_corners.md, schematic, before the cascode
-change), close to the chain. The counter-IM3 that the chain shows therefore arises in the RF
-block at f_LO, and not in the static transfer of the pair. The model holds no term for it, and
-this stays in signoff/pending.
+## Transconductor at LTE peaks
+
+The record peaks at 174 mV a side on the RF node at tt and 161 mV a side at the gate, against the
+plan's condition Vov_eff (1 + gm Rs) of 151 mV (rf_block at tt). The pair is pseudo-differential,
+so at a peak the side that turns on carries 11.5 mA, 3.75 times its bias, while the far side
+falls to 0.09 mA. The pair therefore runs class-AB at the LTE peaks. The far side stays under a
+tenth of its bias for 0.29% of the period at tt and 0.09% at ff_hot, where the gate peak
+(157 mV a side) sits under the 164 mV condition and the far side still falls to 0.19 mA.
+
+The figure that this costs is ACLR, -51.7 dBc at tt and -54.4 dBc at ff_hot. The specification
+has no ACLR row. The plan's LTE condition is missed at tt, and the gate peak exceeds the
+condition at nine of the twelve RF crossings (doc/crossed_corners.md). Both are listed in
+signoff/pending with these figures.
+
+The follower sink reaches 115 mV at the deepest trough at ff_hot, 3 mV under its replica's
+Vdsat, so it leaves saturation briefly there. At tt it keeps 134 mV against 99 mV. The cascodes
+(nfet_g5v0d10v5) reach 2.28 V at ff_hot, under half their rating.
+
+## Model against the transient
+
+The static model reads ACLR 12.5 dB (tt) and 11.1 dB (ff_hot) under the transient. Its path is
+the DC curves of the follower and the transconductor, evaluated over each LO period, with the
+tank and balun linear. It holds neither the common-mode remix of the pair's even-order current
+nor the distortion of the followers driving the switched RF node, which its tone counter-IM3
+now carries (below), so its ACLR is not a bound and is not used as one. Its cascode and sink
+figures lie within 10 mV of the transient's, and its RF-node and drain peaks read 12 to 15%
+high.
+
+## Earlier record through the model
+
+The record before this one put 300 subcarriers at 15 kHz (seed 6, 9.80 dB crest) through the
+static model alone at the four corners and called its ACLR (-71.9 dBc at tt, -56.9 dBc at
+ss_cold) an optimistic bound. That claim is withdrawn, because the transient of the 16-tone
+record reads -51.7 dBc at tt.
+Its note also gave the model's counter-IM3 as 12.8 dB under the chain's at tt, where its own
+table showed 19.7 dB (-76.4 against -56.7 dBc).
+
+## Model counter-IM3 against the chain

@@ -1,7 +1,12 @@
 Recqmod chain transient, whole circuit on transistors
 .include spice/recqmod.spice
 
-.param fclk=1.4e9 fbb={1.4e9/256} tclk=10n ton=100n abb={0.1*sqrt(2)/2}
+* The baseband tone starts at ton, after the detector has settled with the baseband muted; the
+* FFT window starts 200 ns after ton (benches/chain_post.py keeps the windows).
+.param fclk=1.4e9 fbb={1.4e9/256} tclk=10n ton=400n abb={0.1*sqrt(2)/2}
+* duty is CLKP's high time over the clock period; mute=1 holds the baseband at VCMBB throughout.
+.param duty=0.5 mute=0
+.param bbscale={1-mute}
 
 * SUPPLY AND REFERENCE
 Vsupply vsup 0 pwl(0 0 5n {vdd})
@@ -12,8 +17,8 @@ Vground vss 0 0
 Iref vdd iref pwl(0 0 5n 10u)
 
 * CLOCK
-Vclkp clkp_src 0 pulse(0 {vdd} {tclk} 40p 40p {0.5/fclk - 40p} {1/fclk})
-Vclkn clkn_src 0 pulse({vdd} 0 {tclk} 40p 40p {0.5/fclk - 40p} {1/fclk})
+Vclkp clkp_src 0 pulse(0 {vdd} {tclk} 40p 40p {duty/fclk - 40p} {1/fclk})
+Vclkn clkn_src 0 pulse({vdd} 0 {tclk} 40p 40p {duty/fclk - 40p} {1/fclk})
 Rclkp clkp_src clkp 50
 Rclkn clkn_src clkn 50
 
@@ -25,10 +30,10 @@ Rloen loen vdd 1k
 
 * BASEBAND, 3 KOHM EACH SIDE ON VCMBB
 * Q lags I by 90 deg, so the wanted tone is the upper sideband.
-Bip sip 0 V = v(vcmbb) + abb * u(time - ton) * sin(2 * pi * fbb * (time - ton))
-Bin sin 0 V = v(vcmbb) - abb * u(time - ton) * sin(2 * pi * fbb * (time - ton))
-Bqp sqp 0 V = v(vcmbb) - abb * u(time - ton) * cos(2 * pi * fbb * (time - ton))
-Bqn sqn 0 V = v(vcmbb) + abb * u(time - ton) * cos(2 * pi * fbb * (time - ton))
+Bip sip 0 V = v(vcmbb) + abb * bbscale * u(time - ton) * sin(2 * pi * fbb * (time - ton))
+Bin sin 0 V = v(vcmbb) - abb * bbscale * u(time - ton) * sin(2 * pi * fbb * (time - ton))
+Bqp sqp 0 V = v(vcmbb) - abb * bbscale * u(time - ton) * cos(2 * pi * fbb * (time - ton))
+Bqn sqn 0 V = v(vcmbb) + abb * bbscale * u(time - ton) * cos(2 * pi * fbb * (time - ton))
 Rip sip bbip 3k
 Rin sin bbin 3k
 Rqp sqp bbqp 3k
@@ -36,14 +41,25 @@ Rqn sqn bbqn 3k
 
 * LOADS
 Rload rfout 0 50
-Cmeter vdet 0 10p
+* A DC meter of 10 Mohm reads VDET. The pad's capacitance would only lengthen the wait for a
+* settled reading, not change it, so it is left out; chain_post.py shows each reading settled.
+Rmeter vdet 0 10meg
 Ratbp atbp vss 1meg
 Ratbn atbn vss 1meg
 
 Xdut vdd vss bbip bbin bbqp bbqn vcmbb iref clkp clkn rfout vdet test step rstb loen atbp atbn recqmod
 
+* SWITCH TURN-ON PROBE
+* A device of the switch's size with source and drain at the follower outputs' common mode and
+* its body on VSS, as the switches sit; its Vth over that level is where a switch turns on.
+Bprobe probe_s 0 V = (v(xdut.oip) + v(xdut.oin) + v(xdut.oqp) + v(xdut.oqn)) / 4
+Vprobe_g probe_g 0 0
+Xprobe probe_s probe_g probe_s vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+
 .save v(vsup) v(rfout) v(vdet) v(xdut.lo0) v(xdut.lo90) v(xdut.lo180) v(xdut.lo270) i(vsupply)
 + v(xdut.nbias) v(xdut.vgm) v(xdut.vcas)
++ v(xdut.fip) v(xdut.fin) v(xdut.fqp) v(xdut.fqn) v(xdut.oip) v(xdut.oin) v(xdut.oqp) v(xdut.oqn)
++ v(xdut.rfp) v(xdut.rfn) v(probe_s) @m.xprobe.msky130_fd_pr__nfet_01v8[vth]
 
 .control
 set num_threads=1
@@ -56,18 +72,16 @@ altermod xdut.xdin:diodeint rs=900
 altermod xdut.xdqp:diodeint rs=900
 altermod xdut.xdqn:diodeint rs=900
 altermod xdut.xbias.xdcm:diodeint rs=900
-tran 5p 482.86n 0 5p
-meas tran isupply avg i(vsupply) from=300n to=482.857n
-meas tran vsupply avg v(vsup) from=300n to=482.857n
-meas tran det_muted avg v(vdet) from=80n to=100n
-meas tran det_full avg v(vdet) from=300n to=482.857n
+tran 5p 782.86n 0 5p
+meas tran isupply avg i(vsupply) from=600n to=782.857n
+meas tran vsupply avg v(vsup) from=600n to=782.857n
 let power_mw = -isupply * vsupply * 1000
-let det_step_mv = (det_full - det_muted) * 1000
 echo "power_mw = $&power_mw"
-echo "det_step_mv = $&det_step_mv"
-echo "det_muted_v = $&det_muted"
 wrdata rfout.txt v(rfout)
 wrdata lo.txt v(xdut.lo0) v(xdut.lo90) v(xdut.lo180) v(xdut.lo270)
 wrdata bias.txt v(xdut.nbias) v(xdut.vgm) v(xdut.vcas)
+wrdata vdet.txt v(vdet)
+wrdata path.txt v(xdut.fip) v(xdut.fin) v(xdut.fqp) v(xdut.fqn) v(xdut.oip) v(xdut.oin) v(xdut.oqp) v(xdut.oqn) v(xdut.rfp) v(xdut.rfn)
+wrdata probe.txt v(probe_s) @m.xprobe.msky130_fd_pr__nfet_01v8[vth]
 .endc
 .end

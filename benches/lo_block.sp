@@ -47,7 +47,8 @@ Cwire270 LO270 0 20f
 
 .control
 set num_threads=1
-save v(VDD) v(I) v(Q) v(LO0) v(LO90) v(LO180) v(LO270) i(Vsupply)
+save v(VDD) v(I) v(Q) v(LO0) v(LO90) v(LO180) v(LO270) i(Vsupply) v(switch_bias)
++ @m.xload0a.msky130_fd_pr__nfet_01v8[vth]
 tran 1p 41n 0 2p
 
 let failed = 0
@@ -69,7 +70,16 @@ if supply_current > 0
 end
 let idd_ma = -1000*supply_current
 let mid = supply_level/2
-let turn_on = 0.9
+* A switch turns on where its gate passes its source level plus its Vth. The load switches sit
+* at 0.35 V with their body on ground, as the mixer's do, so the level is this corner's.
+let switch_vth = -1
+let switch_source = -1
+meas tran switch_vth avg @m.xload0a.msky130_fd_pr__nfet_01v8[vth] from=20n to=25.714286n
+meas tran switch_source avg v(switch_bias) from=20n to=25.714286n
+if switch_vth < 0
+  let failed = failed + 1
+end
+let turn_on = switch_source + switch_vth
 let low = 0.1*supply_level
 let high = 0.9*supply_level
 
@@ -258,6 +268,8 @@ else
   end
   let rise_ps = 1e12*rise_worst
   let fall_ps = 1e12*fall_worst
+  echo "switch_vth_v = $&switch_vth"
+  echo "turn_on_v = $&turn_on"
   echo "lo_gap_on_deg = $&gap_min"
   echo "lo_rise_ps = $&rise_ps"
   echo "lo_fall_ps = $&fall_ps"

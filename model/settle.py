@@ -59,3 +59,37 @@ def window_drift_db(time, value, start, earlier=40e-9):
     late = spectrum.chain_figures(spectrum.tone_amplitudes(time, value, start))["wanted_dbm"]
     early = spectrum.chain_figures(spectrum.tone_amplitudes(time, value, start - earlier))["wanted_dbm"]
     return abs(late - early)
+
+
+def reading_drift_mv(time, value, start, stop, span=10e-9):
+    """How far a DC reading moves within its window: the mean over the window's last span less the
+    mean over its first span, in mV, as a magnitude.
+
+    The default span is seven LO periods, so that the ripple at the LO's harmonics averages out.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 4:
+        raise WaveformError("waveform needs matching time and value vectors")
+    if np.any(np.diff(time) <= 0):
+        raise WaveformError("time is not strictly increasing")
+    if stop - start < 2 * span:
+        raise WaveformError("the window is shorter than two spans")
+    if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
+        raise WaveformError(f"waveform spans {time[0]:.4g} to {time[-1]:.4g} s, window needs {start:.4g} to {stop:.4g} s")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+
+    def mean(begin, end):
+        return (np.interp(end, time, integral) - np.interp(begin, time, integral)) / (end - begin)
+
+    return 1000 * abs(mean(stop - span, stop) - mean(start, start + span))
+
+
+def reading_mean(time, value, start, stop):
+    """Mean of value over [start, stop], on the samples' trapezoids."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
+        raise WaveformError(f"waveform spans {time[0]:.4g} to {time[-1]:.4g} s, window needs {start:.4g} to {stop:.4g} s")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+    return (np.interp(stop, time, integral) - np.interp(start, time, integral)) / (stop - start)

@@ -88,3 +88,38 @@ def chain_figures(spectrum, bins_per_lo=BINS_PER_LO, span=SIDEBAND_SPAN):
         "sideband_dbc": -relative(strongest),
         "strongest_other_bin": strongest - lo,
     }
+
+
+def path_ratios(time, nodes, start, bins_per_lo=BINS_PER_LO):
+    """In-chain follower gain and RF-node ratio, from one FFT of each node over the same window.
+
+    nodes holds the filter outputs (FIP, FIN, FQP, FQN), the follower outputs (OIP, OIN, OQP, OQN)
+    and the RF nodes (RFP, RFN), in that order. The follower gain of a path is its differential
+    follower output over its differential filter output at the baseband tone; the RF-node ratio
+    is the differential RF node's wanted sideband (f_LO + f_BB) over the mean of the two
+    differential filter outputs at the tone.
+    """
+    if len(nodes) != 10:
+        raise WaveformError("ten nodes are needed: four filter outputs, four follower outputs, two RF nodes")
+
+    def tones(plus, minus):
+        return tone_amplitudes(time, np.asarray(plus, dtype=float) - np.asarray(minus, dtype=float), start)
+
+    filter_i, filter_q = tones(nodes[0], nodes[1])[1], tones(nodes[2], nodes[3])[1]
+    follower_i, follower_q = tones(nodes[4], nodes[5])[1], tones(nodes[6], nodes[7])[1]
+    rf = tones(nodes[8], nodes[9])
+    if len(rf) <= bins_per_lo + 1:
+        raise WaveformError("spectrum is too short for the wanted sideband")
+    if abs(filter_i) == 0 or abs(filter_q) == 0:
+        raise WaveformError("no baseband tone at the filter outputs")
+    filter_mean = (abs(filter_i) + abs(filter_q)) / 2
+    return {
+        "filter_i_mv": 1000 * abs(filter_i),
+        "filter_q_mv": 1000 * abs(filter_q),
+        "follower_i_mv": 1000 * abs(follower_i),
+        "follower_q_mv": 1000 * abs(follower_q),
+        "rf_wanted_mv": 1000 * abs(rf[bins_per_lo + 1]),
+        "follower_gain_i": abs(follower_i) / abs(filter_i),
+        "follower_gain_q": abs(follower_q) / abs(filter_q),
+        "rf_node_ratio": abs(rf[bins_per_lo + 1]) / filter_mean,
+    }

@@ -2,8 +2,10 @@
 
 * The edge that opens a phase drives the top NAND3 device and the edge that closes it
 * the middle one, in every phase, so the four paths load I, IB, Q and QB alike.
-* The NAND3 nmos and the first inverter pmos are kept weak to delay the rising LO edge.
-* This keeps a gap at the 0.9 V turn-on level at ff_hot.
+* The NAND3 nmos are kept weak to delay the rising LO edge against the falling one. A switch
+* turns on where its gate passes the follower output level plus its Vth, near 1.06 V at ff_hot
+* and 1.18 V at ss_cold, and the first inverter pmos is sized so that about 2 deg of gap stays
+* between phases at that level at ff_hot, where the gap is least.
 * LO0
 Xlo0_start_p lo0_nand I VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; never sets an edge
 Xlo0_end_p lo0_nand QB VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; pulse edge, matched
@@ -11,7 +13,7 @@ Xlo0_enable_p lo0_nand LOEN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 a
 Xlo0_start_n lo0_nand I lo0_stack1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; pulse edge, matched
 Xlo0_end_n lo0_stack1 QB lo0_stack2 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; pulse edge, matched
 Xlo0_enable_n lo0_stack2 LOEN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; in pulse stack
-Xlo0_and_p lo0_and lo0_nand VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; pulse edge, matched
+Xlo0_and_p lo0_and lo0_nand VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; pulse edge, matched
 Xlo0_and_n lo0_and lo0_nand VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; pulse edge, matched
 Xlo0_drive1_p1 lo0_pre lo0_and VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=1.595 as=3.19 pd=11.29 ps=22.58 ; sharp pre fall
 Xlo0_drive1_p2 lo0_pre lo0_and VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=1.595 as=3.19 pd=11.29 ps=22.58 ; sharp pre fall
@@ -33,7 +35,7 @@ Xlo90_enable_p lo90_nand LOEN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58
 Xlo90_start_n lo90_nand Q lo90_stack1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; pulse edge, matched
 Xlo90_end_n lo90_stack1 I lo90_stack2 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; pulse edge, matched
 Xlo90_enable_n lo90_stack2 LOEN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; in pulse stack
-Xlo90_and_p lo90_and lo90_nand VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; pulse edge, matched
+Xlo90_and_p lo90_and lo90_nand VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; pulse edge, matched
 Xlo90_and_n lo90_and lo90_nand VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; pulse edge, matched
 Xlo90_drive1_p1 lo90_pre lo90_and VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=1.595 as=3.19 pd=11.29 ps=22.58 ; sharp pre fall
 Xlo90_drive1_p2 lo90_pre lo90_and VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=1.595 as=3.19 pd=11.29 ps=22.58 ; sharp pre fall
@@ -55,7 +57,7 @@ Xlo180_enable_p lo180_nand LOEN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.
 Xlo180_start_n lo180_nand IB lo180_stack1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; pulse edge, matched
 Xlo180_end_n lo180_stack1 Q lo180_stack2 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; pulse edge, matched
 Xlo180_enable_n lo180_stack2 LOEN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; in pulse stack
-Xlo180_and_p lo180_and lo180_nand VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; pulse edge, matched
+Xlo180_and_p lo180_and lo180_nand VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; pulse edge, matched
 Xlo180_and_n lo180_and lo180_nand VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; pulse edge, matched
 Xlo180_drive1_p1 lo180_pre lo180_and VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=1.595 as=3.19 pd=11.29 ps=22.58 ; sharp pre fall
 Xlo180_drive1_p2 lo180_pre lo180_and VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=1.595 as=3.19 pd=11.29 ps=22.58 ; sharp pre fall
@@ -77,7 +79,7 @@ Xlo270_enable_p lo270_nand LOEN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.
 Xlo270_start_n lo270_nand QB lo270_stack1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; pulse edge, matched
 Xlo270_end_n lo270_stack1 IB lo270_stack2 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; pulse edge, matched
 Xlo270_enable_n lo270_stack2 LOEN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; in pulse stack
-Xlo270_and_p lo270_and lo270_nand VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; pulse edge, matched
+Xlo270_and_p lo270_and lo270_nand VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; pulse edge, matched
 Xlo270_and_n lo270_and lo270_nand VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; pulse edge, matched
 Xlo270_drive1_p1 lo270_pre lo270_and VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=1.595 as=3.19 pd=11.29 ps=22.58 ; sharp pre fall
 Xlo270_drive1_p2 lo270_pre lo270_and VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=1.595 as=3.19 pd=11.29 ps=22.58 ; sharp pre fall

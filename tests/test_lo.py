@@ -75,3 +75,122 @@ def test_lo_off_check_passes_when_all_low():
 def test_lo_off_check_needs_four_levels():
     with pytest.raises(WaveformError):
         lo.check_lo_off((0.0, 0.0))
+
+
+def test_gap_of_ideal_phases_is_the_quarter_less_the_width():
+    time, waves = phases((80, 80, 80, 80))
+    assert lo.phase_gaps_deg(time, waves, 0.9, 2e-9, 11e-9) == pytest.approx(10, abs=0.2)
+
+
+def test_gap_is_the_least_of_the_four():
+    time, waves = phases((80, 86, 80, 80))
+    # LO90 is as late to start as the others but ends 6 deg later, so LO90 to LO180 has 4 deg.
+    assert lo.phase_gaps_deg(time, waves, 0.9, 2e-9, 11e-9) == pytest.approx(4, abs=0.2)
+
+
+def test_overlapping_phases_give_a_negative_gap():
+    time, waves = phases((95, 95, 95, 95))
+    assert lo.phase_gaps_deg(time, waves, 0.9, 2e-9, 11e-9) == pytest.approx(-5, abs=0.2)
+
+
+def test_gap_needs_four_phases():
+    time, waves = phases((80, 80, 80, 80))
+    with pytest.raises(WaveformError):
+        lo.phase_gaps_deg(time, waves[:3], 0.9, 2e-9, 11e-9)
+
+
+def test_gap_needs_pulses_in_the_window():
+    time, waves = phases((80, 80, 80, 80), delay=11e-9)
+    with pytest.raises(WaveformError):
+        lo.phase_gaps_deg(time, waves, 0.9, 2e-9, 11e-9)
+
+
+def test_duty_of_a_quarter_pulse_is_25_pct():
+    time, waves = phases((90, 90, 90, 90))
+    assert lo.duty_pct(time, waves, 0.9, 2e-9, 11e-9) == pytest.approx(25, abs=0.1)
+
+
+def test_duty_falls_with_a_higher_level():
+    time, waves = phases((90, 90, 90, 90), rise=100e-12)
+    low = lo.duty_pct(time, waves, 0.5, 2e-9, 11e-9)
+    high = lo.duty_pct(time, waves, 1.3, 2e-9, 11e-9)
+    # 0.8 V of a 1.8 V, 100 ps edge at each end is 89 ps, 22.4 deg, 6.2% of the period
+    assert low - high == pytest.approx(100e-12 * 0.8 / 1.8 * 2 / PERIOD * 100, abs=0.1)
+
+
+def test_no_overlap_with_a_gap():
+    time, waves = phases((80, 80, 80, 80))
+    assert lo.overlap_time(time, waves, 0.9) == 0
+
+
+def test_overlap_time_of_wide_phases():
+    time, waves = phases((100, 100, 100, 100), stop=12e-9)
+    # From 10 deg of overlap at each of the four hand-overs a period, after LO0 starts at 0
+    overlap = lo.overlap_time(time, waves, 0.9, start=PERIOD, stop=6 * PERIOD)
+    assert overlap == pytest.approx(5 * 4 * 10 / 360 * PERIOD, rel=0.01)
+
+
+def test_overlap_counts_a_phase_high_at_the_start():
+    time = np.linspace(0, 10, 1001)
+    high = np.ones_like(time)
+    late = np.where(time > 6, 1.0, 0.0)
+    assert lo.overlap_time(time, [high, late, 0 * time, 0 * time], 0.5) == pytest.approx(4, abs=0.02)
+
+
+def test_crossings_within_counts_only_inside_the_intervals():
+    time = np.linspace(0, 10, 10001)
+    value = np.where((time > 2) & (time < 3) | (time > 7) & (time < 8), 1.0, 0.0)
+    zero = 0 * time
+    waves = [value, zero, zero, zero]
+    assert lo.crossings_within(time, waves, 0.5, [(0, 10)]) == 4
+    assert lo.crossings_within(time, waves, 0.5, [(4, 6.5)]) == 0
+    assert lo.crossings_within(time, waves, 0.5, [(2.5, 7.5)]) == 2
+
+
+def test_last_crossing_after_a_stop():
+    time = np.linspace(0, 10, 10001)
+    value = np.where((time > 2) & (time < 3), 1.0, 0.0)
+    zero = 0 * time
+    assert lo.last_crossing_after(time, [zero, value, zero, zero], 0.5, 1, 9) == pytest.approx(3, abs=0.002)
+    assert lo.last_crossing_after(time, [zero, value, zero, zero], 0.5, 4, 9) == 4
+
+
+def clocked_phases(starts_stops, stop=30e-9, step=2e-12, width=80):
+    """LO phases that run only while run is high, and run itself."""
+    time = np.arange(0, stop, step)
+    run = np.zeros_like(time)
+    for begin, end in starts_stops:
+        run[(time >= begin) & (time < end)] = 1.0
+    _, waves = phases((width,) * 4, stop=stop, step=step)
+    waves = waves * run
+    return time, run, waves
+
+
+def test_clock_bench_figures_of_a_clean_start_and_stop():
+    import lo_clock_post
+    time, run, waves = clocked_phases([(8e-9, 18e-9)])
+    figures = lo_clock_post.copy_figures(time, run, waves, 1.1, 0.9)
+    assert figures["overlap_ps"] == 0
+    assert figures["absent_crossings"] == 0
+    assert figures["starts"] == 1 and figures["stops"] == 1
+    assert figures["start_periods"] < 3
+
+
+def test_clock_bench_counts_activity_while_the_clock_is_stopped():
+    import lo_clock_post
+    time, run, waves = clocked_phases([(8e-9, 18e-9)])
+    late = (time > 24e-9) & (time < 24.2e-9)
+    waves[1][late] = 1.8
+    figures = lo_clock_post.copy_figures(time, run, waves, 1.1, 0.9)
+    assert figures["absent_crossings"] == 2
+    assert figures["stop_settle_ns"] == pytest.approx(24.2 - 18, abs=0.01)
+
+
+def test_clock_bench_sees_two_phases_on_at_once():
+    import lo_clock_post
+    time, run, waves = clocked_phases([(8e-9, 18e-9)])
+    both = (time > 20e-9) & (time < 20.3e-9)
+    waves[0][both] = 1.8
+    waves[2][both] = 1.8
+    figures = lo_clock_post.copy_figures(time, run, waves, 1.1, 0.9)
+    assert figures["overlap_ps"] == pytest.approx(300, abs=5)

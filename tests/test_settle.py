@@ -78,3 +78,44 @@ def test_slow_envelope_drifts_between_windows():
     assert fast < 0.01
     assert slow > 0.05
     assert slow > 10 * fast
+
+
+def test_reading_drift_of_a_steady_level_with_ripple_is_nil():
+    time = np.arange(0, 400e-9, 5e-12)
+    value = 0.65 + 0.02 * np.sin(2 * np.pi * 2 * qmod.F_LO * time)
+    assert settle.reading_drift_mv(time, value, 300e-9, 380e-9) == pytest.approx(0, abs=1e-3)
+
+
+def test_reading_drift_of_an_exponential():
+    tau = 45e-9
+    time, value = exponential(tau, final=0.65)
+    start, stop, span = 200e-9, 300e-9, 10e-9
+
+    def mean(a, b):
+        return 0.65 - 0.65 * tau * (np.exp(-a / tau) - np.exp(-b / tau)) / (b - a)
+
+    expected = 1000 * (mean(stop - span, stop) - mean(start, start + span))
+    assert settle.reading_drift_mv(time, value, start, stop, span) == pytest.approx(expected, rel=1e-3)
+
+
+def test_reading_drift_is_a_magnitude():
+    time = np.arange(0, 400e-9, 5e-12)
+    value = 1.0 - 1e5 * time
+    assert settle.reading_drift_mv(time, value, 100e-9, 200e-9) == pytest.approx(9, rel=1e-3)
+
+
+def test_reading_drift_needs_the_window_in_the_record():
+    time = np.arange(0, 200e-9, 5e-12)
+    with pytest.raises(WaveformError):
+        settle.reading_drift_mv(time, 0 * time, 150e-9, 250e-9)
+
+
+def test_reading_drift_needs_two_spans():
+    time = np.arange(0, 200e-9, 5e-12)
+    with pytest.raises(WaveformError):
+        settle.reading_drift_mv(time, 0 * time, 100e-9, 115e-9)
+
+
+def test_reading_mean_of_a_ramp():
+    time = np.arange(0, 100e-9, 5e-12)
+    assert settle.reading_mean(time, 2 * time / 100e-9, 20e-9, 60e-9) == pytest.approx(0.8, rel=1e-6)

@@ -98,3 +98,49 @@ def test_empty_file_fails(tmp_path):
     path.write_text("")
     with pytest.raises(spectrum.WaveformError):
         spectrum.read_wrdata(path)
+
+
+def path_nodes(filter_peak=0.06, gain_i=0.92, gain_q=0.9, rf_peak=0.045, lo_ripple=0.01, common=0.35):
+    """Ten node records: filter, follower and RF nodes with their tones and some LO-rate ripple."""
+    time, _ = record([])
+    ripple = lo_ripple * np.cos(2 * np.pi * 4 * F_LO * time)
+    i_tone = tone(time, F_BB, filter_peak / 2)
+    q_tone = tone(time, F_BB, filter_peak / 2, -np.pi / 2)
+    rf = tone(time, F_LO + F_BB, rf_peak / 2) + tone(time, F_LO - F_BB, rf_peak / 200)
+    nodes = [common + i_tone, common - i_tone, common + q_tone, common - q_tone,
+             common + gain_i * i_tone + ripple, common - gain_i * i_tone + ripple,
+             common + gain_q * q_tone + ripple, common - gain_q * q_tone + ripple,
+             common + rf + ripple, common - rf + ripple]
+    return time, nodes
+
+
+def test_path_ratios_read_the_follower_gains():
+    time, nodes = path_nodes()
+    ratios = spectrum.path_ratios(time, nodes, START)
+    assert ratios["follower_gain_i"] == pytest.approx(0.92, rel=1e-4)
+    assert ratios["follower_gain_q"] == pytest.approx(0.90, rel=1e-4)
+    assert ratios["filter_i_mv"] == pytest.approx(60, rel=1e-4)
+
+
+def test_rf_node_ratio_takes_the_wanted_sideband_alone():
+    time, nodes = path_nodes(rf_peak=0.045)
+    ratios = spectrum.path_ratios(time, nodes, START)
+    assert ratios["rf_node_ratio"] == pytest.approx(0.045 / 0.06, rel=1e-4)
+    assert ratios["rf_wanted_mv"] == pytest.approx(45, rel=1e-4)
+
+
+def test_common_mode_and_ripple_do_not_reach_the_ratios():
+    time, nodes = path_nodes(lo_ripple=0.1, common=0.5)
+    assert spectrum.path_ratios(time, nodes, START)["follower_gain_i"] == pytest.approx(0.92, rel=1e-4)
+
+
+def test_path_ratios_need_ten_nodes():
+    time, nodes = path_nodes()
+    with pytest.raises(spectrum.WaveformError):
+        spectrum.path_ratios(time, nodes[:8], START)
+
+
+def test_path_ratios_need_a_tone_at_the_filter():
+    time, nodes = path_nodes(filter_peak=0.0)
+    with pytest.raises(spectrum.WaveformError):
+        spectrum.path_ratios(time, nodes, START)

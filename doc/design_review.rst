@@ -225,3 +225,129 @@ Review of the first cut and of the drawn core
      - dctest bench, row dc_test at the four corners (differences 92.6 to 97.3 mV on I); faults
        dctest_weak_follower and dctest_open_switch
 
+
+Review of the built specification
+---------------------------------
+
+The built design was read and run again at tt, ss_hot, ss_cold and the crossings, looking for
+figures that do not mean what they say. Rows R12 to R25 keep what was found and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The chain loaded VDET with 10 pF and read the muted level at 80 to 100 ns, while VDET was
+       still charging from 0 V. With the baseband muted throughout, the chain at ss_hot printed a
+       detector step of 312.8 mV.
+     - False pass of detector_step
+     - VDET is read by a 10 Mohm meter, the detector's smoothing capacitors are 0.33 pF, the tone
+       starts at 250 ns and the muted reading is taken over the 40 ns before it. The chain prints
+       how far VDET moves within each reading.
+     - chain rows detector_muted_settled and detector_full_settled (at most 2 mV, every corner);
+       the muted-throughout runs at tt and ss_hot (doc/detector_reading.md)
+   * - R13
+     - With both clock pins low the divider ran free near 500 MHz, with two LO phases above 0.9 V
+       for a third of the time.
+     - Product risk
+     - A NOR and a NAND of the clock pins raise a hold in normal mode when both pins sit at one
+       level. Hold pulls I and IB low, so every phase is off, and holds the latches in reset until
+       CLKP is low again. A clock stopped in its complementary state keeps the last LO phase on.
+     - lo_clock bench, rows lo_clock_overlap, lo_clock_quiet and lo_clock_start at every corner
+   * - R14
+     - The LO gap was measured at 0.9 V. At the switch's real turn-on (source plus Vth) the gap
+       was 3.8 deg at ff_hot and 17.1 deg at ss_hot, where no switch conducts for 19% of the
+       period.
+     - Documents; costs wanted power at ss_hot
+     - lo_block and the chain measure gap and width at the follower level plus a switch-sized
+       device's Vth at that corner. The first inverter pMOS of each gate grew from 8 to 12 um,
+       which leaves about 2 deg of gap at ff_hot and gains about 2.4 deg of conduction at ss_hot.
+     - lo_block row lo_phase_gap and chain row lo_phase_gap_chain (at least 0 deg, every corner);
+       the chain prints lo_duty_on_pct
+   * - R15
+     - follower_quad's row measures the followers with the switches open (at least 0.97), while
+       in the chain they carry the switched RF node, with a gain near 0.92.
+     - Documents
+     - The chain prints the in-chain follower gain and the RF-node ratio from one FFT of the
+       window. The documents quote each figure with its bench.
+     - chain figures follower_gain_i, follower_gain_q and rf_node_ratio
+   * - R16
+     - Counter-IM3 rested on uncoupled tank halves (a common-mode inductance that no coil has),
+       and the model had no term for the product, reading 9 to 20 dB under the chain.
+     - Product risk; model_counter_im3
+     - rf_tank is a centre-tapped coil with its halves coupled by k = 0.7 at the same
+       differential inductance. The model adds the pair's even-order current into the tank's
+       common-mode impedance, remixed with the tone and the LO third-harmonic image, and the
+       paths' HD3 with the followers on the switched RF node.
+     - rf_block row cim3_block_low_coupling (k = 0.5, every corner); model bench row
+       model_cim3_agreement (within 3 dB, every corner)
+   * - R17
+     - The LTE record's ACLR came from the static model and was called an optimistic bound. A
+       two-tone drive of rf_block gives IM3 17 dB above that model.
+     - False claim
+     - make lte runs a 16-tone record (9.36 dB crest) through the whole circuit on transistors at
+       tt and ff_hot and reads ACLR from the transient. The claim is withdrawn.
+     - make lte, recorded in doc/lte_record.md
+   * - R18
+     - At an LTE peak the transconductor pair cuts off one side (a 13.7 mA drain peak on a 3.06 mA
+       bias), while DR11 and the crossed-corner table compared the tone's peak with the LTE
+       condition.
+     - False pass of a design rule
+     - The peak is taken from the transient. Class-AB operation at the peaks is accepted and its
+       ACLR shown. DR11 and the crossed-corner table are corrected, and the misses are listed.
+     - make lte; signoff/pending rows lte_gate_peak and lte_sink_headroom
+   * - R19
+     - The DC test failed a good part at ss_cold_rlow (0.252 V against a 0.27 V edge) and at
+       ff_hot_rhigh (0.467 V against 0.45 V), because the ATB levels follow the poly corner.
+     - False fail
+     - The single-ended window is 0.22 to 0.50 V, 30 mV outside the crossed spread. The
+       differential, drift and all-off readings do the screening, and both planted defects are
+       still caught.
+     - signoff/dctest.toml row dc_test; signoff/crossed.toml row dc_test_crossed at the five
+       resistor crossings; faults dctest_open_switch and dctest_weak_follower
+   * - R20
+     - bias_vgm_step_overshoot allowed 150%, so a replica loop ringing at half its step passed. The
+       overshoot was VCMBB's step carried through the followers.
+     - False pass
+     - bias_block holds the RF nodes for the IREF step, and the limit is 10%.
+     - bias_block rows at ss_cold and ff_hot (0% overshoot); the crossed bias_block runs
+   * - R21
+     - A shorter follower channel was not weighed as a noise lever.
+     - Record incomplete
+     - Attempt 10 (L = 0.3 um) reached -148.27 dBc/Hz on the schematic with every row it was run
+       against met. It was not adopted, because the row stays 1.7 dB short and the follower rows
+       of the layout would have to be redrawn at a new finger pitch.
+     - noise bench; doc/output_noise.md, attempt 10
+   * - R22
+     - CI took 39 to 43 minutes against an aim of 30.
+     - Process
+     - The configurations run side by side, the DC test and its two layout faults have a
+       configuration of their own, the model bench runs its chain beside its block runs, and the
+       DC test steps at 1 ns.
+     - .ci/run on a clean clone, with each stage's time in the README
+   * - R23
+     - No circuit fault was caught on a figure of the model.
+     - Compliance
+     - The fault filter_wire_load_unit types one Q filter wire load as 8 pF. The model's image
+       rejection of the nominal circuit, from the mismatch bench's path gains and phases, falls
+       to 17.7 dBc at ss_cold.
+     - row model_image_rejection (at least 30 dBc, every corner) and its [[fault]] entry
+   * - R24
+     - Comments that the simulation contradicted: the tank tuning, XPGM's headroom, VCAS over
+       VGM, the follower level, and the follower well junction booked twice.
+     - Cosmetic
+     - Each comment now gives the simulated figure. Both junction forms stay, and
+       spice/recqmod.spice says why and by how much.
+     - bias_block and rf_block runs named in the comments
+   * - R25
+     - The divider takes I edges from one clock edge and Q edges from the other, so a clock duty
+       of 50% + e is a skew of e x 180 deg, and the datasheet gave no tolerance.
+     - Product risk
+     - The duty that the clock source must hold is stated in the datasheet. A duty corrector was
+       weighed and not added (doc/clock_duty.md).
+     - make duty, recorded in doc/clock_duty.md

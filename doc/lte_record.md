@@ -105,3 +105,41 @@ Its note also gave the model's counter-IM3 as 12.8 dB under the chain's at tt, w
 table showed 19.7 dB (-76.4 against -56.7 dBc).
 
 ## Model counter-IM3 against the chain
+
+The model bench (benches/model_bench.py) builds the tone's counter-IM3 from three parts, each
+from block runs of the whole netlist at the corner:
+
+- The transconductor's g1 and g3, from an odd fit of its DC sweep with the tank at DC.
+- The common-mode remix. Each side draws an even-order current g2 v^2 (even fit of the same
+  sweep) from its drain node, whose common-mode impedance an ac run gives at 2 f_LO - 2 f_BB and
+  2 f_LO + 2 f_BB (27 ohm at tt, against 19 ohm at DC). Two more sweeps with VCAS forced 20 mV
+  either side give the transconductance's slope against the drain level (49 mS per volt at tt).
+  The beat of the image with the wanted tone and the wanted tone's double both remix onto
+  f_LO - 3 f_BB (remix_g3 in model/qmod.py). The DC sweep's g3 already holds this term with the
+  impedance at DC, so only the impedance's change from DC is added.
+- Each path's HD3 with the followers driving the switched RF node, from the RF-node fundamental
+  at DC levels of 60, 120 and 180 mV of each sign on the path with the LO running, fitted in
+  phase and in quadrature. It stands in for the follower's HD3 from its DC sweep (-88 dBc at
+  tt), which has no switched load.
+
+The transconductor's part and the paths' part add in amplitude. The chain's counter-IM3 moved by
+only 0.5 dB at tt and 1.2 dB at ss_hot when the tank's halves were coupled, while rf_block moved
+by 12.7 dB, so the paths' own HD3 is about as large as the transconductor's part in the chain.
+
+| Corner | Chain | Model | Transconductor with remix | Paths' HD3 | Static model | Model against chain |
+|---|---|---|---|---|---|---|
+| tt | -57.2 | -59.1 | -64.9 | -65.4 | -76.3 | 1.9 dB |
+| ss_cold | -52.8 | -53.2 | -58.2 | -60.3 | -63.5 | 0.4 dB |
+| ss_hot | -54.2 | -56.8 | -62.8 | -63.0 | -67.8 | 2.6 dB |
+| ff_hot | -59.2 | -62.1 | -68.8 | -67.6 | -67.9 | 2.9 dB |
+
+Figures in dBc, from `signoff sim signoff/recqmod.toml model --corner CORNER` on the committed
+circuits (extracted follower_quad and mixer_switches). The model_cim3_agreement row holds the
+difference within 3 dB at every corner, and ff_hot meets it by 0.1 dB.
+
+The remix term rests on the drain node alone. On rf_block, which drives the same transconductor
+from ideal sources through 25 ohm, the remix with the block tables read about 8 dB over the
+bench's own counter-IM3 in a scratch evaluation (not committed): -63.8 against -71.8 dBc with
+the halves coupled by 0.7, and -56.2 against -63.3 dBc at 0.5, at tt. The model follows the
+coupling, but its remix term reads high for the block alone, and the agreement with the chain
+rests in part on adding the two parts at their worst phase.

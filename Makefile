@@ -62,7 +62,7 @@ lock:
 	signoff lock
 
 # LTE-like multitone on transistors against the model at tt and ff_hot, about
-# 2 hours on 2 cores (not part of check)
+# 75 minutes on 2 cores (not part of check)
 lte: layout
 	signoff sim $(CONFIG) lte --corner tt,ff_hot -j 2 --out build/lte
 	$(PYTHON) doc/records.py lte build/lte/spec/lte/tt/command.log build/lte/spec/lte/ff_hot/command.log

@@ -21,9 +21,9 @@ measurements.
 - The record has the tone's rms at the source: 141.4 mV rms of the complex envelope, so each path
   carries 100 mV rms differential through 3 kohm a side.
 
-Random phases on 16 tones seldom give more than 8 dB, and the first seed in the window is the
-172nd. The record peaks once a period, so it tests the peak that the crest factor names and not
-the statistics of a long LTE signal.
+Random phases on 16 tones mostly give 5 to 8 dB (seeds 0 to 39), so the window is reached only
+at seed 171. One period of 16 tones holds the crest factor that the plan names, not the peak
+statistics of a long LTE signal.
 
 ## Run
 
@@ -78,8 +78,8 @@ tenth of its bias for 0.29% of the period at tt and 0.09% at ff_hot, where the g
 
 The figure that this costs is ACLR, -51.7 dBc at tt and -54.4 dBc at ff_hot. The specification
 has no ACLR row. The plan's LTE condition is missed at tt, and the gate peak exceeds the
-condition at nine of the twelve RF crossings (doc/crossed_corners.md). Both are listed in
-signoff/pending with these figures.
+condition at nine of the twelve RF crossings (doc/crossed_corners.md). The missed condition and
+the sink headroom below are listed in signoff/pending with these figures.
 
 The follower sink reaches 115 mV at the deepest trough at ff_hot, 3 mV under its replica's
 Vdsat, so it leaves saturation briefly there. At tt it keeps 134 mV against 99 mV. The cascodes
@@ -100,8 +100,7 @@ high.
 The record before this one put 300 subcarriers at 15 kHz (seed 6, 9.80 dB crest) through the
 static model alone at the four corners and called its ACLR (-71.9 dBc at tt, -56.9 dBc at
 ss_cold) an optimistic bound. That claim is withdrawn, because the transient of the 16-tone
-record reads -51.7 dBc at tt.
-Its note also gave the model's counter-IM3 as 12.8 dB under the chain's at tt, where its own
+record reads -51.7 dBc at tt. Its note also gave the model's counter-IM3 as 12.8 dB under the chain's at tt, where its own
 table showed 19.7 dB (-76.4 against -56.7 dBc).
 
 ## Model counter-IM3 against the chain

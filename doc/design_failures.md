@@ -96,3 +96,18 @@ which puts the first-cut design at -147.7 dBc/Hz.
 - **Cascode overstress at an LTE peak.** The LTE-like record through the model put the nfet_01v8 cascodes at 2.28 V drain to source at ff_hot and 2.03 V at tt, over the 1.95 V to which the device's models hold. No VCAS fits a thin-oxide cascode, because the tank swings 0.9 V either side of 1.94 V there. The cascodes are now nfet_g5v0d10v5 (1000 x 0.5 um a side), the bias replica's cascode is the same device with VCAS 0.6 V over VGM, and the tank capacitor is 22.5 um square. The record now reads 2.30 V at ff_hot (doc/lte_record.md). A first retune to 697 MHz at tt cost 0.43 dB of wanted power at ss_hot (-9.09 dBm, chain on the extracted core); tuning the tank to 710 MHz at tt, so that the high capacitor corner stays near the tone, gives -8.72 dBm.
 - **Model counter-IM3.** The model's counter-IM3 from the transconductor's swept DC curve and the follower's HD3 reads 9 to 20 dB under the chain's over the four corners (sign-off run of 7cac735). The RF block alone, driven at f_LO with the LO third harmonic, lands near the chain, so the product arises dynamically in the RF block and the static model has no term for it. The model bench prints both figures side by side.
 
+
+## Repairs after the review of the built specification
+
+- **Unsettled detector reading.** The chain loaded VDET with 10 pF and read the muted level at 80 to 100 ns, while VDET still charged from 0 V, so a muted-throughout run at ss_hot printed a 312.8 mV step. A 10 Mohm meter took the time constant down to 36 to 58 ns, but a settled muted reading then needed the tone at 400 ns and a chain 62% longer. The detector's two smoothing capacitors are now 0.33 pF, and the tone starts at 250 ns.
+- **Muted baseband through a B-source.** Writing `{1 - mute}` inside the baseband B-source expressions gave a 1 V sine in place of silence. The factor is a `.param` of its own (`bbscale`).
+- **Drift figures read as a missing prefix.** signoff took drift values far under 2 mV for a mV figure that lacks its prefix. The chain bench lists them in `as_printed`.
+- **Runt clock pulses at restart.** The first clock-absent hold released the divider on either clock level, which let a runt pulse through at the restart and overlapped two phases. The hold is released only while CLKP is low.
+- **Conduction angle lost to the hold.** The series pMOS that lets hold pull I and IB low cost about 2.6 deg of pulse width at ss_hot. The first inverter pMOS of each gate grew from 8 to 12 um, which leaves a net gain of about 2.4 deg.
+- **Chain counter-IM3 did not follow the coil.** Coupling the tank halves improved rf_block's counter-IM3 by 12.7 dB at tt, but the chain's only by 0.5 dB, because the followers' HD3 while driving the switched RF node is as large as the transconductor's part (-65.4 against -64.9 dBc at tt). The model gained a path HD3 term; the circuit is unchanged.
+- **Model LO leakage after the coil change.** The 17.6 ns path-gain runs still hold an f_LO tail that decays with about 10 ns after the LO start, and with the coupled coil it dominated the model's LO leakage (-56.7 against -75.3 dBc). The model reads the LO feed after 80 ns.
+- **Pair cut-off at LTE peaks.** The 98.8 mV LTE peak on rf_block rested on a 6.4 dB peak over the tone, while the 16-tone transient peaks at 161 mV a side at the gate, so one side of the pair cuts off. Class-AB operation is accepted and its ACLR recorded; the gate peak and the sink's trough at ff_hot are in signoff/pending.
+- **Overwritten LO record.** The model bench's chain and path-gain runs both wrote lo.txt when run side by side. The chain runs in a folder of its own.
+- **DC test window.** The single-ended window (0.27 to 0.45 V) failed a good part at ss_cold_rlow (0.252 V) and at ff_hot_rhigh (0.467 V), because the ATB levels follow the poly corner through VCMBB. The window is 0.22 to 0.50 V, and the differential, drift and all-off readings screen.
+- **VGM overshoot was VCMBB's step.** With one switch pair on, VCMBB's 20 mV move at the IREF step reached VGM through the coupling capacitors, and the row read 92 to 145% of VGM's own 1 to 2 mV step. The bench holds the RF nodes, and VGM reads 0% at all 20 corners.
+- **CI over 30 minutes.** The configurations ran one after another, and the weak-follower fault alone takes about 5 minutes of four cores, because signoff extracts the defective layout unfolded. The configurations run side by side, and the DC test with its two layout faults has a configuration of its own.

@@ -2,8 +2,8 @@ Recqmod chain transient, whole circuit on transistors
 .include spice/recqmod.spice
 
 * The baseband tone starts at ton, after the detector has settled with the baseband muted; the
-* FFT window starts 200 ns after ton (benches/chain_post.py keeps the windows).
-.param fclk=1.4e9 fbb={1.4e9/256} tclk=10n ton=400n abb={0.1*sqrt(2)/2}
+* FFT window starts 150 ns after ton (benches/chain_post.py keeps the windows).
+.param fclk=1.4e9 fbb={1.4e9/256} tclk=10n ton=250n abb={0.1*sqrt(2)/2}
 * duty is CLKP's high time over the clock period; mute=1 holds the baseband at VCMBB throughout.
 .param duty=0.5 mute=0
 .param bbscale={1-mute}
@@ -72,9 +72,9 @@ altermod xdut.xdin:diodeint rs=900
 altermod xdut.xdqp:diodeint rs=900
 altermod xdut.xdqn:diodeint rs=900
 altermod xdut.xbias.xdcm:diodeint rs=900
-tran 5p 782.86n 0 5p
-meas tran isupply avg i(vsupply) from=600n to=782.857n
-meas tran vsupply avg v(vsup) from=600n to=782.857n
+tran 5p 582.86n 0 5p
+meas tran isupply avg i(vsupply) from=400n to=582.857n
+meas tran vsupply avg v(vsup) from=400n to=582.857n
 let power_mw = -isupply * vsupply * 1000
 echo "power_mw = $&power_mw"
 wrdata rfout.txt v(rfout)

@@ -1,7 +1,7 @@
 """Spectrum, detector, LO and path figures of the chain transient (run after benches/chain.sp).
 
-The windows follow the deck: the baseband tone starts at ton = 400 ns and the FFT window at
-WINDOW_START, 200 ns later, for one baseband period to the end of the run.
+The windows follow the deck: the baseband tone starts at ton = 250 ns and the FFT window at
+WINDOW_START, 150 ns later, for one baseband period to the end of the run.
 """
 
 import os
@@ -15,13 +15,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import lo, qmod, settle, spectrum  # noqa: E402
 
 CLOCK_START = 10e-9
-TONE_START = 400e-9
-WINDOW_START = 600e-9
+TONE_START = 250e-9
+WINDOW_START = 400e-9
 RUN_END = WINDOW_START + 1 / qmod.F_BB
 # The detector reads VDET as a DC meter would: muted over the 40 ns before the tone starts, full
-# over the last 80 ns of the run, from 300 ns after the tone starts. Its time constant with the
-# meter is 36 ns at ff_hot, 45 ns at tt and 58 ns at ss_hot, so each reading has had at least
-# five of them since the last step (power-up, or the tone's start).
+# over the last 80 ns of the run, from 250 ns after the tone starts. The drift figures show
+# whether each reading has settled.
 DET_MUTED = (TONE_START - 40e-9, TONE_START)
 DET_FULL = (RUN_END - 80e-9, RUN_END)
 

@@ -37,7 +37,7 @@ def spectrum_plot(folder, target):
 
 def lo_plot(folder, target):
     data = spectrum.read_wrdata(folder / "lo.txt", columns=5)
-    start = 300e-9
+    start = 400e-9
     keep = (data[:, 0] >= start) & (data[:, 0] <= start + 2 / qmod.F_LO)
     figure, axes = plt.subplots(figsize=(6, 3.2))
     for column, name in enumerate(("LO0", "LO90", "LO180", "LO270"), 1):

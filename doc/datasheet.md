@@ -17,7 +17,7 @@ run named.
 |---|---|
 | Supply | 1.62 to 1.98 V |
 | Temperature | -20 to 85 C |
-| Clock | 1.4 GHz differential CMOS, 50% duty, through 50 ohm, 40 ps edges |
+| Clock | 1.4 GHz differential CMOS, 50% duty (see Clock), through 50 ohm, 40 ps edges |
 | Baseband | 0.1 V rms differential a pair through 3 kohm a side, on VCMBB |
 | Reference | 10 uA into IREF |
 | Load | 50 ohm at RFOUT |
@@ -30,11 +30,31 @@ run named.
 | BBIP, BBIN, BBQP, BBQN | in | Baseband pairs; Q lags I by 90 deg for the upper sideband |
 | VCMBB | out | Common mode for the driving filter, one follower Vgs above 0.35 V |
 | IREF | in | 10 uA reference current |
-| CLKP, CLKN | in | 1.4 GHz clock |
+| CLKP, CLKN | in | 1.4 GHz clock, complementary; both at one level holds every LO phase off |
 | RFOUT | out | RF into 50 ohm, 0 V DC |
 | VDET | out | Detector DC output, rises with RF swing |
 | TEST, STEP, RSTB, LOEN | in | Test controls: TEST selects STEP as the divider clock and enables the ATB; RSTB low sets (I, Q) = (1, 0); LOEN low forces every LO phase low. Normal mode is TEST = 0, RSTB = 1, LOEN = 1 |
 | ATBP, ATBN | out | RF node through pass gates while TEST is high |
+
+## Clock
+
+The divider takes its I edges from CLKP's rising edge and its Q edges from its falling edge, so a
+clock duty of 50% + e is an I/Q skew of e x 180 deg of the LO. The clock source must hold its
+duty within the figure given below under "Clock duty". While VDD is up, CLKP and CLKN may do the
+following.
+
+| Pins | LO generator |
+|---|---|
+| Complementary, running at 1.4 GHz | Four 25% phases; the first full pulse within 1 ns of a start from power-up |
+| Stopped complementary (CLKP high or CLKN high) | The divider keeps its last state and one LO phase stays on |
+| Both low or both high, in normal mode (undriven, or powered up that way) | Within 0.8 ns every LO phase is off and the divider is held in reset |
+| Restart from any of these | The first full 25% pulse within 3.5 clock periods |
+| Test mode (TEST high) | The pins are ignored and STEP clocks the divider |
+
+Both pins toggling in phase and a single-ended clock are not supported. The lo_clock bench
+checks the stopped and restarted cases at every corner: no two phases above the switch turn-on at
+once, no phase crossing it from three clock periods after a stop until the next start, and the
+first full pulse after a start within 5 clock periods.
 
 ## Results
 

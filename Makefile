@@ -14,19 +14,28 @@ check: test layout signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, each log printed whole when its run ends.
-# recqmod holds most of the work, so it starts first and the others fill idle cores.
-SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(filter signoff/recqmod.toml,$(CONFIGS)) \
-	$(filter-out signoff/recqmod.toml,$(CONFIGS)))
+# Two lanes side by side: recqmod on six cores, the other configurations one
+# after another on two. The runs must not inherit this make's job server,
+# because the flow bench calls the OpenROAD flow's own make.
+SIGNOFF_OTHERS := $(filter-out signoff/recqmod.toml,$(CONFIGS))
+SIGNOFF_RUN = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run
 
 signoff:
-	@$(MAKE) --no-print-directory -k -j $(words $(SIGNOFF_RUNS)) --output-sync=target $(SIGNOFF_RUNS)
+	@$(MAKE) --no-print-directory -k -j 2 --output-sync=target signoff-recqmod signoff-others
 
-.PHONY: $(SIGNOFF_RUNS)
-$(SIGNOFF_RUNS): signoff-%:
-	@echo "== signoff run signoff/$*.toml"
-	@start=$$(date +%s); status=0; signoff run signoff/$*.toml || status=$$?; \
-	echo "== signoff/$*.toml: exit $$status after $$(( $$(date +%s) - start )) s"; exit $$status
+.PHONY: signoff-recqmod signoff-others
+signoff-recqmod:
+	@echo "== signoff run signoff/recqmod.toml"
+	@start=$$(date +%s); status=0; $(SIGNOFF_RUN) signoff/recqmod.toml -j 6 || status=$$?; \
+	echo "== signoff/recqmod.toml: exit $$status after $$(( $$(date +%s) - start )) s"; exit $$status
+
+signoff-others:
+	@failed=0; for config in $(SIGNOFF_OTHERS); do \
+		echo "== signoff run $$config"; \
+		start=$$(date +%s); status=0; $(SIGNOFF_RUN) $$config -j 2 || status=$$?; \
+		echo "== $$config: exit $$status after $$(( $$(date +%s) - start )) s"; \
+		[ $$status -eq 0 ] || failed=1; \
+	done; exit $$failed
 
 # Block benches at every corner
 blocks:

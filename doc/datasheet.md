@@ -168,10 +168,14 @@ sources, sinks 10 uA from each ATB pin, and reads both pins 2 ns before the end 
 state. An RF node with no switch on floats on its 16 pF and falls 0.5 to 0.7 mV/ns, so each state
 is held 160 ns. A weak follower moves both of its states the same way, which a single-ended
 window cannot tell from the corner spread, so each pair is also read across opposite states.
+The single-ended window is set 30 mV outside the spread of a good part over the locked corners and
+the resistor crossings (0.252 V at ss_cold_rlow to 0.467 V at ff_hot_rhigh), because the ATB
+levels follow the poly corner through VCMBB; the differential, drift and all-off readings do the
+screening.
 
 | Reading | Window |
 |---|---|
-| ATBP and ATBN in q0 to q3 | 0.27 to 0.45 V, moving by at most 5 mV over the last 120 ns |
+| ATBP and ATBN in q0 to q3 | 0.22 to 0.50 V, moving by at most 5 mV over the last 120 ns |
 | ATBP and ATBN in the all-off state | falling by at least 30 mV over the last 120 ns |
 | (ATBP - ATBN) in q0 minus that in q2 | 95 mV within 5 mV |
 | (ATBP - ATBN) in q1 minus that in q3 | -57 mV within 5 mV |
@@ -337,13 +341,13 @@ of signoff/crossed.toml, schematic): 10.7 ohm at tt.
 | bb_rcfilter | 0.25 kohm res_high_po (2.85 um wide) and 4.94 pF MIM a side; 9.4 MHz with the 3 kohm source |
 | follower_quad | nfet_01v8 followers W = 1000 um, L = 0.5 um, body on source in deep n-well; sinks W = 1000 um, L = 0.5 um with 14 ohm degeneration (17 strips), 2.5 mA each; drawn |
 | mixer_switches | eight nfet_01v8 W = 100 um, L = 0.15 um, 10.7 ohm at tt; drawn |
-| lo_divider | clock select, two clocked-inverter latches with keepers, master transparent while the clock is low |
-| lo_gate | NAND3 and a three-stage buffer a phase, 26/96 um final driver |
+| lo_divider | clock select, two clocked-inverter latches with keepers, master transparent while the clock is low; a NOR and a NAND of the clock pins hold every phase off and the latches in reset while both pins sit at one level |
+| lo_gate | NAND3 and a three-stage buffer a phase, 12 um first inverter pMOS, 26/96 um final driver |
 | bias_gen | IREF mirrors into a six-unit pMOS reference; replica follower over 15.6 kohm for VCMBB; 1/20 sink replica for NBIAS with a start-up follower; 1/9 half-circuit replica with a thick-oxide cascode for VGM, and VCAS 0.6 V above it; pMOS diode for VDETB |
 | gm_cascode | 16 pF coupling, 1.16 kohm gate bias, 2 x 540 um nfet_01v8 at L = 0.15 um a side with 5 ohm degeneration, nfet_g5v0d10v5 cascodes of 1000 um at L = 0.5 um, 3.2 mA a side |
-| rf_tank | 2 x 18.4 nH with the series R for Q = 8, MIM tuning to 710 MHz at tt |
+| rf_tank | centre-tapped coil, two 10.81 nH halves coupled by k = 0.7 (36.74 nH differential, 3.24 nH common mode a side), 10.1 ohm each for Q = 8, MIM tuning to 709 MHz at tt (671 MHz at ss_hot, rf_block) |
 | rf_balun | 10 pF MIM DC blocks, lattice of 34.8 nH (Q = 8) and 1.47 pF |
-| power_det | pMOS squaring pair on 50 fF taps, 16 kohm load, 20 kohm and 1 pF smoothing |
+| power_det | pMOS squaring pair on 50 fF taps, 16 kohm load with 0.33 pF, 20 kohm and 0.33 pF smoothing |
 | atb_gate | CMOS pass gates W = 1 um, L = 0.15 um, sized for under 5 fF on each RF node |
 
 ## Plots

@@ -46,7 +46,9 @@ through the static model, whose ACLR and peak figures are printed beside the tra
 
 ## Results
 
-Both corners ran in one `make lte` on 2 cores (extracted follower_quad and mixer_switches, the
+The run was made before the LO gates' first inverters grew, the divider gained its clock-absent
+hold and the detector's smoothing shrank, and was not run again after those changes. Both
+corners ran in one `make lte` on 2 cores (extracted follower_quad and mixer_switches, the
 other cells as schematics). The transients took 4184 s at tt and 4128 s at ff_hot, and the whole
 target 4497 s of wall time.
 

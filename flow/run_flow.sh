@@ -23,9 +23,10 @@ rm -rf "$run/home" "$run/logs" "$run/objects" "$run/reports" "$run/results" "$ru
 mkdir -p "$run/home"
 
 # KLayout writes its settings under HOME, so the flow gets a home of its own.
+# A caller's make flags (-k, -j, -O) break the flow's own make, so none is passed on.
 orfs() {
-  HOME=$run/home make -C "$flow_home" DESIGN_CONFIG="$project/flow/config.mk" \
-    WORK_HOME="$run" NUM_CORES=2 "$@"
+  env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL HOME=$run/home make -C "$flow_home" \
+    DESIGN_CONFIG="$project/flow/config.mk" WORK_HOME="$run" NUM_CORES=2 "$@"
 }
 
 # STOCK FLOW

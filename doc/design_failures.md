@@ -111,3 +111,4 @@ which puts the first-cut design at -147.7 dBc/Hz.
 - **DC test window.** The single-ended window (0.27 to 0.45 V) failed a good part at ss_cold_rlow (0.252 V) and at ff_hot_rhigh (0.467 V), because the ATB levels follow the poly corner through VCMBB. The window is 0.22 to 0.50 V, and the differential, drift and all-off readings screen.
 - **VGM overshoot was VCMBB's step.** With one switch pair on, VCMBB's 20 mV move at the IREF step reached VGM through the coupling capacitors, and the row read 92 to 145% of VGM's own 1 to 2 mV step. The bench holds the RF nodes, and VGM reads 0% at all 20 corners.
 - **CI over 30 minutes.** The configurations ran one after another, and the weak-follower fault alone takes about 5 minutes of four cores, because signoff extracts the defective layout unfolded. The configurations run side by side, and the DC test with its two layout faults has a configuration of its own.
+- **The flow under a parallel make.** With the configurations run from a make with -k, -j and -O, the flow bench's call of the OpenROAD flow's own make inherited those flags through MAKEFLAGS and stopped after the floorplan ("Target 'finish' not remade because of errors"), and under the load of five configurations at once the chain and model benches ran past signoff's 30-minute time-out. The flow script and the sign-off target now clear the make flags, the configurations run in two lanes (recqmod on six cores, the rest on two), and the chain and model benches have a 60-minute ceiling.

@@ -23,54 +23,53 @@ Baluns", section 3.1.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|---|
-| Single sideband (function) | at least 30 dB | 56.7 | 51.7 | 53.0 | 59.1 | chain |
-| Image rejection | at least 30 dBc | 63.8 | 55.7 | 57.1 | 70.7 | chain |
-| Wanted sideband | at least -10 dBm | -6.55 | -7.54 | -8.72 | -6.93 | chain |
-| Counter-IM3 | at most -40 dBc | -56.7 | -51.7 | -53.0 | -59.1 | chain |
-| Detector step | at least 50 mV | 419 | 413 | 379 | 380 | chain |
-| LO start-up | at most 20 ns | 0.76 | 0.91 | 0.91 | 0.70 | chain |
-| Supply power | at most 40 mW | 38.95 | | | | chain |
-| Model against transistors | at most 1 dB | 0.15 | 0.11 | 0.21 | 0.17 | model |
-| Output noise at f_LO +/- 31 MHz | at most -150 dBc/Hz | -147.8 (unmet) | | | | noise |
+| Single sideband (function) | at least 30 dB | 57.3 | 52.7 | 53.9 | 59.3 | chain |
+| Image rejection | at least 30 dBc | 69.1 | 61.8 | 62.4 | 75.0 | chain |
+| Wanted sideband | at least -10 dBm | -6.50 | -7.44 | -8.64 | -6.90 | chain |
+| Counter-IM3 | at most -40 dBc | -57.3 | -52.7 | -53.9 | -59.3 | chain |
+| Detector step, settled readings | at least 50 mV | 251 | 254 | 152 | 177 | chain |
+| LO start-up | at most 20 ns | 0.77 | 0.92 | 0.92 | 0.70 | chain |
+| Supply power | at most 40 mW | 39.10 | | | | chain |
+| Output noise at f_LO +/- 31 MHz | at most -150 dBc/Hz | -147.9 (unmet) | | | | noise |
 
-| Mismatch row, 30 fixed-seed samples at ss_cold | Limit | Worst sample | Run |
-|---|---|---|---|
-| LO quadrature skew | at most 2.5 deg | 0.97 deg | mismatch |
-| I/Q path gain mismatch | at most 4% | 2.67% | mismatch |
-| Follower pair offset | at most 2.5 mV | 0.71 mV | mismatch |
-| Image rejection from the sample's errors | at least 30 dBc | 37.3 dBc | mismatch |
-| LO leakage from the sample's offsets | at most -30 dBc | -43.5 dBc | mismatch |
+| Row of the project's own | Limit | tt | ss_cold | ss_hot | ff_hot | Run |
+|---|---|---|---|---|---|---|
+| Window drift, 40 ns earlier | at most 0.05 dB | 0.0011 | 0.0017 | 0.0021 | 0.0005 | chain |
+| NBIAS, VGM, VCAS start-up, latest | at most 150 ns | 102 | 121 | 106 | 85 | chain |
+| VDET drift in the muted reading | at most 2 mV | 0.05 | 0.99 | 0.12 | 0.08 | chain |
+| VDET drift in the full reading | at most 2 mV | 0.18 | 0.80 | 0.32 | 0.25 | chain |
+| LO gap at the switch turn-on, in the chain | at least 0 deg | 7.00 | 20.06 | 14.71 | 2.18 | chain |
+| Duty at the switch turn-on (printed) | | 23.05% | 19.42% | 20.91% | 24.39% | chain |
+| In-chain follower gain (printed) | | 0.921 | 0.929 | 0.917 | 0.912 | chain |
+| RF-node ratio to the filter output (printed) | | 0.766 | 0.751 | 0.731 | 0.758 | chain |
+| DC test readings outside the windows | 0 | 0 | 0 | 0 | 0 | dctest |
 
-| Test and logic row | Limit | Result | Run |
-|---|---|---|---|
-| Sequencer testbench failures | 0 | 0 of 16 checks | sequencer (Icarus) |
-| Unknown outputs after reset | 0 | 0 | sequencer (Icarus) |
-| Routing violations, stock flow on sky130hd | 0 | 0 | flow |
-| Setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 14.0 ns, 0.28 ns | flow |
-| DC test readings outside the tester's windows | 0 (own row) | 0 at all four corners | dctest |
+The other rows (model agreement, model counter-IM3, the mismatch rows, the LO, clock-absent, RF
+and bias block rows, the crossed corners, the drawn cells and the logic) are met in the bench
+runs named in doc/datasheet.md and doc/design_review.rst. The sign-off run below had not reached
+them when these tables were written, and the landing run of CI judges every row.
 
-The project adds its own rows: the chain's window settles (the wanted sideband moves by at most
-0.0023 dB against a window 40 ns earlier, limit 0.05 dB), NBIAS, VGM and VCAS reach 1% of final
-within 121 ns of the supply ramp (limit 150 ns), the bias loop answers a 5% IREF step at ss_cold
-and ff_hot, the LO phases keep a positive gap at the switch turn-on level (least 1.95 deg, at
-ff_hot) with a systematic width mismatch under 1%, the detector step holds on the RF block
-bench, and the DC test passes a good part at every corner. The drawn cells have their own
-configurations: follower_quad (follower gain at least 0.97, least 0.980 at ff_hot) and
-mixer_switches (LO gate loads equal within 1%, 0.09% worst), both DRC clean and LVS matched.
+The figures above come from `signoff run` in .ci/run on a clean clone of commit ca3f002 (the
+chain, noise and dctest benches, which had finished; the commits after it change the flow
+script's make flags and documents only). The chain, noise and dctest benches simulate the folded
+extraction of follower_quad and mixer_switches with the other nine blocks as schematics, so
+signoff's table labels these runs "on the schematic". The noise figure is an estimate from
+.noise runs combined by the model, because ngspice has no periodic noise analysis. The noise row
+is out of reach in this architecture at 1.8 V and 40 mW (doc/output_noise.md, ten attempts) and
+stays in signoff/pending with its best figure.
 
-follower_quad and mixer_switches are drawn (layout/*.tcl) and every bench of
-signoff/recqmod.toml simulates their extraction, with each device's fingers folded back into one
-instance by layout/fold.py and every extracted capacitor kept. The other nine blocks are
-schematics with estimated wire loads, so signoff's table labels these runs "on the schematic";
-its notes name the nine, and its netlists folder holds the two drawn cells "extracted by the
-project". Every figure above comes from `signoff run` in .ci/run on a clean clone of commit
-7cac735, with the benches named in the last column; the commits after it change documents and
-the sequencer's counter coding only. The noise figure is an estimate from .noise runs combined by
-the model, because ngspice has no periodic noise analysis. The noise row is out of reach in this
-architecture at 1.8 V and 40 mW (doc/output_noise.md) and stays in signoff/pending with its best
-figure. Five planted faults are caught: two circuit faults (lo_gate, power_det), the layout fault
-of mixer_switches (LVS), the logic fault (sequencer testbench) and the DC test's open switch and
-weak follower (dc_test).
+The chain reads VDET through a 10 Mohm meter, muted over the 40 ns before the tone starts and
+full over the last 80 ns, and prints how far VDET moves within each reading; with the baseband
+muted throughout it reads a step of 0.16 mV at ss_hot (doc/detector_reading.md). The LO gap and pulse
+width are measured where a switch turns on, at the follower level plus a switch-sized device's
+Vth at that corner. Two follower gains are quoted: follower_quad's own row (at least 0.97, with
+the switches held open, 0.980 at ff_hot in the sign-off run of 7cac735) and the chain's in-chain gain with the switched RF
+node on the outputs (0.912 to 0.929 over the corners), printed beside the RF-node ratio (the wanted tone at
+the RF node over the filter output, 0.731 to 0.766).
+
+Six planted faults are caught: three circuit faults (lo_gate, power_det, and a filter wire load
+caught on the model's image rejection), the layout fault of mixer_switches (LVS), the logic fault
+(sequencer testbench), and the DC test's open switch and weak follower (signoff/dctest.toml).
 
 ## Use
 
@@ -79,19 +78,48 @@ Two commands set up and check the project on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make sim` | The layouts, then the chain transient at the typical corner, printing its figures |
-| `make check` | The unit tests, the layouts, then `signoff run` on every configuration in signoff/ (about 40 minutes on 8 cores) |
+| `make check` | The unit tests, the layouts, then `signoff run` on every configuration in signoff/ |
 
 `signoff` is a tool that the project needs, installed on the machine. It judges the benches
 against the locked limits in signoff/recqmod.limits.toml. Only SIGNOFF PASS is signed off. What
 is not met or not built yet is listed, with its reason, in signoff/pending, which CI prints.
 
+`make check` runs signoff in two lanes: signoff/recqmod.toml on six cores, and the other four
+configurations (crossed, dctest, follower_quad, mixer_switches) one after another on two. The
+stages of the CI run named under Results took:
+
+| Stage, CI run of ca3f002 | Time |
+|---|---|
+| pip and tool check | 3 s |
+| Unit tests (pytest) | 12 s |
+| Layouts (make layout) | about 20 s |
+| signoff/crossed.toml, second lane | 11 minutes (CI run of 2ef734c, the same circuits) |
+| signoff/dctest.toml, second lane, with its two layout faults | 14 minutes (CI run of 2ef734c, the same circuits) |
+| signoff/recqmod.toml, first lane | over 35 minutes; the chain benches alone took about 31 minutes each |
+
+CI does not yet meet its 30-minute aim, and the item stands in signoff/pending. The CPU times
+that ps showed for single runs in that CI run were about 17 minutes for a chain at one corner
+(582.86 ns at a 5 ps step, with 12 runs sharing 8 cores), about 26 minutes for a model bench
+(its own chain beside its block runs), and about 2 minutes for a mismatch sample.
+
+| Bench in CI | Runs | Core-minutes, estimated from the CPU times above |
+|---|---|---|
+| chain | 4 | 68 |
+| model | 4 | 104 |
+| mismatch | 34 | 68 |
+| dctest and its faults | 4 + 8 | 30 |
+| crossed (lo_block, dctest) | 16 | 15 |
+| lo_clock, lo_block, rf_block, bias_block, noise, flow, sequencer, recqmod faults | | about 40 |
+
 Other targets: `make layout` draws and extracts the two drawn cells into build/layout/, `make
 blocks` runs the block benches at every corner, `make corners` runs the chain at every corner,
-`make crossed` runs the block benches at the crossed corners of signoff/crossed.toml (about 15
-minutes), `make lte` puts an LTE-like multitone through the model at ff_hot and ss_cold
-(doc/lte_record.md), `make mismatch-long` runs the mismatch bench with 100 samples (about 50
-minutes on three cores, doc/mismatch_long.md), and `make plots` draws the datasheet plots from a
-chain run at tt and the layout pictures. None of these is part of check.
+`make crossed` runs the block benches and the DC test at the crossed corners of
+signoff/crossed.toml, `make lte` runs a 16-tone LTE-like record through the whole circuit on
+transistors at tt and ff_hot (about 75 minutes on two cores, doc/lte_record.md), `make duty`
+runs the chain against the clock's duty at tt and ss_cold (doc/clock_duty.md), `make
+mismatch-long` runs the mismatch bench with 100 samples (doc/mismatch_long.md), and `make plots`
+draws the datasheet plots from a chain run at tt and the layout pictures. None of these is part
+of check.
 
 ## Layout of the repository
 
@@ -101,7 +129,7 @@ chain run at tt and the layout pictures. None of these is part of check.
 | rtl/ | The test sequencer in SystemVerilog |
 | flow/ | The stock OpenROAD flow's configuration and constraints for the sequencer, and its script |
 | layout/ | Magic scripts of the drawn cells, their extraction and the finger fold |
-| benches/ | The chain deck, the block decks, the noise, model, mismatch, LTE and DC test command benches, and the sequencer's testbenches |
+| benches/ | The chain deck, the block decks (LO, clock-absent, baseband, RF, bias), the noise, model, mismatch, LTE and DC test command benches, and the sequencer's testbenches |
 | model/ | The behavioural model (model/qmod.py) and the spectrum and LO measurements |
 | tests/ | Unit tests of the model and the measurements, their cases and the planted faults |
 | signoff/ | The sign-off configurations, the locked limits and the pending list |

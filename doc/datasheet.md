@@ -40,7 +40,7 @@ run named.
 
 The divider takes its I edges from CLKP's rising edge and its Q edges from its falling edge, so a
 clock duty of 50% + e is an I/Q skew of e x 180 deg of the LO. The clock source must hold its
-duty within the figure given below under "Clock duty". While VDD is up, CLKP and CLKN may do the
+duty within the band given below. While VDD is up, CLKP and CLKN may do the
 following.
 
 | Pins | LO generator |
@@ -51,7 +51,14 @@ following.
 | Restart from any of these | The first full 25% pulse within 3.5 clock periods |
 | Test mode (TEST high) | The pins are ignored and STEP clocks the divider |
 
-Both pins toggling in phase and a single-ended clock are not supported. The lo_clock bench
+Both pins toggling in phase and a single-ended clock are not supported.
+
+### Clock duty
+
+CLKP must be high for 49 to 51% of each period, with CLKN its complement. At 49% or 51% the
+nominal circuit keeps 35 to 36 dBc of image rejection at tt and ss_cold, and at 48% or 52% it
+falls to 29 to 30 dBc (`make duty`, doc/clock_duty.md, chain on the extracted core). The band
+leaves room for the 30-sample mismatch budget. No duty corrector is built in. The lo_clock bench
 checks the stopped and restarted cases at every corner: no two phases above the switch turn-on at
 once, no phase crossing it from three clock periods after a stop until the next start, and the
 first full pulse after a start within 5 clock periods.
@@ -60,32 +67,26 @@ first full pulse after a start within 5 clock periods.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|---|
-| Single sideband (function) | at least 30 dB | 56.7 | 51.7 | 53.0 | 59.1 | chain |
-| Image rejection | at least 30 dBc | 63.8 | 55.7 | 57.1 | 70.7 | chain |
-| Wanted sideband | at least -10 dBm | -6.55 | -7.54 | -8.72 | -6.93 | chain |
-| Counter-IM3 | at most -40 dBc | -56.7 | -51.7 | -53.0 | -59.1 | chain |
-| LO leakage at RFOUT (no mismatch) | | -75.2 | -75.4 | -74.7 | -72.4 | chain |
-| Detector step | at least 50 mV | 419 | 413 | 379 | 380 | chain |
-| LO start-up | at most 20 ns | 0.76 | 0.91 | 0.91 | 0.70 | chain |
-| Supply power | at most 40 mW | 38.95 | | | | chain |
-| Model against transistors | at most 1 dB | 0.15 | 0.11 | 0.21 | 0.17 | model |
-| Output noise at f_LO +/- 31 MHz | at most -150 dBc/Hz | -147.8 (unmet) | | | | noise |
-| Window drift, 40 ns earlier (own row) | at most 0.05 dB | 0.0002 | 0.0023 | 0.0022 | 0.0002 | chain |
-| NBIAS start-up (own row) | at most 150 ns | 74 | 77 | 79 | 73 | chain |
-| VGM start-up (own row) | at most 150 ns | 97 | 121 | 100 | 78 | chain |
-| VCAS start-up (own row) | at most 150 ns | 102 | 121 | 107 | 85 | chain |
-| LO gap at 0.9 V (own row) | at least 0 deg | 5.35 | 15.27 | 10.59 | 1.95 | lo_block |
-| Systematic LO width mismatch (own row) | at most 1% | 0.0015 | 0.0017 | 0.0016 | 0.0010 | lo_block |
-| Detector step on the RF block (own row) | at least 50 mV | 266 | 328 | 203 | 170 | rf_block |
-| DC test readings outside the windows (own row) | 0 | 0 | 0 | 0 | 0 | dctest |
+| Single sideband (function) | at least 30 dB | 57.3 | 52.7 | 53.9 | 59.3 | chain |
+| Image rejection | at least 30 dBc | 69.1 | 61.8 | 62.4 | 75.0 | chain |
+| Wanted sideband | at least -10 dBm | -6.50 | -7.44 | -8.64 | -6.90 | chain |
+| Counter-IM3 | at most -40 dBc | -57.3 | -52.7 | -53.9 | -59.3 | chain |
+| Detector step, settled readings | at least 50 mV | 251 | 254 | 152 | 177 | chain |
+| LO start-up | at most 20 ns | 0.77 | 0.92 | 0.92 | 0.70 | chain |
+| Supply power | at most 40 mW | 39.10 | | | | chain |
+| Output noise at f_LO +/- 31 MHz | at most -150 dBc/Hz | -147.9 (unmet) | | | | noise |
 
-| Mismatch row, 30 fixed-seed samples at ss_cold | Limit | Mean | Sigma | Worst sample | Run |
-|---|---|---|---|---|---|
-| LO quadrature skew | at most 2.5 deg | 0.40 deg | 0.26 deg | 0.97 deg | mismatch |
-| I/Q path gain mismatch | at most 4% | 0.91% | 0.68% | 2.67% | mismatch |
-| Follower pair offset, I and Q | at most 2.5 mV | 0.22 mV | 0.16 mV | 0.71 mV | mismatch |
-| Image rejection from the sample's errors | at least 30 dBc | 49.9 dBc | | 37.3 dBc | mismatch |
-| LO leakage from the sample's offsets | at most -30 dBc | -51.7 dBc | | -43.5 dBc | mismatch |
+| Row of the project's own | Limit | tt | ss_cold | ss_hot | ff_hot | Run |
+|---|---|---|---|---|---|---|
+| Window drift, 40 ns earlier | at most 0.05 dB | 0.0011 | 0.0017 | 0.0021 | 0.0005 | chain |
+| NBIAS, VGM, VCAS start-up, latest | at most 150 ns | 102 | 121 | 106 | 85 | chain |
+| VDET drift in the muted reading | at most 2 mV | 0.05 | 0.99 | 0.12 | 0.08 | chain |
+| VDET drift in the full reading | at most 2 mV | 0.18 | 0.80 | 0.32 | 0.25 | chain |
+| LO gap at the switch turn-on, in the chain | at least 0 deg | 7.00 | 20.06 | 14.71 | 2.18 | chain |
+| Duty at the switch turn-on (printed) | | 23.05% | 19.42% | 20.91% | 24.39% | chain |
+| In-chain follower gain (printed) | | 0.921 | 0.929 | 0.917 | 0.912 | chain |
+| RF-node ratio to the filter output (printed) | | 0.766 | 0.751 | 0.731 | 0.758 | chain |
+| DC test readings outside the windows | 0 | 0 | 0 | 0 | 0 | dctest |
 
 | Logic row | Limit | Result | Run |
 |---|---|---|---|
@@ -95,11 +96,12 @@ first full pulse after a start within 5 clock periods.
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 14.0 ns | flow |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.28 ns | flow |
 
-Every figure comes from `signoff run` in .ci/run on a clean clone of commit 7cac735, with the
-benches named in the last column. The chain, model, noise, mismatch and dctest benches simulate
+The figures of these two tables come from `signoff run` in .ci/run on a clean clone of commit
+ca3f002, from the benches that had finished when this was written. The block rows below name
+their own runs, on the same circuits. The chain, model, noise, mismatch and dctest benches simulate
 the folded extraction of follower_quad and mixer_switches (signoff's table calls these runs "on
-the schematic" because the other nine blocks are schematics). The lo_block and rf_block rows are
-on schematic blocks with ideal stand-ins for their neighbours. The magnitudes of the mismatch
+the schematic" because the other nine blocks are schematics). The lo_block, lo_clock, rf_block
+and bias_block rows are on schematic blocks with the neighbours their benches give them. The magnitudes of the mismatch
 offsets and errors are taken sample by sample, so their means are of the magnitudes. The noise
 figure is an estimate from .noise runs combined by the model, because ngspice has no periodic
 noise analysis. The noise row is out of reach in this architecture at 1.8 V and 40 mW and stays
@@ -109,22 +111,22 @@ in signoff/pending with its best figure.
 
 The noise bench runs .noise on the baseband path at 31 MHz and on the whole circuit with LO0
 held through the test controls at f_LO +/- 31 MHz, and sets both against the model's wanted
-sideband (-6.70 dBm at tt, 0.15 dB from the chain). The lower side is the worse. Figures are from
-the same sign-off run, extracted core.
+sideband (-6.64 dBm at tt). The lower side is the worse. Figures are from
+the CI run of ca3f002, extracted core.
 
 | Contributor | dBc/Hz |
 |---|---|
 | 3 kohm sources and filter resistors | -152.5 |
 | Followers and sinks | -151.7 |
 | Transconductor | -154.9 |
-| Switches | -163.2 |
-| Balun and load | -166.6 |
-| Tank | -169.5 |
-| Total (limit -150) | -147.8 |
+| Switches | -163.3 |
+| Balun and load | -166.7 |
+| Tank | -169.6 |
+| Total (limit -150) | -147.9 |
 
 The held run stands for the switched circuit while the follower-side density is white. The
 bench checks it by folding the follower density over the odd LO harmonics up to the ninth
-(model/fold.py): the followers then read -151.4 dBc/Hz and the total -147.7 dBc/Hz, within
+(model/fold.py): the followers then read -151.5 dBc/Hz and the total -147.7 dBc/Hz, within
 0.2 dB of the held estimate. Sources, filter and followers alone sum to about -149 dBc/Hz, so the
 row is out of reach at this supply and power whatever the RF side does. The four levers that
 remain (a low-pass at the follower outputs, quieter sinks, a smaller filter resistor, LO power
@@ -184,7 +186,7 @@ screening.
 
 The DC test bench runs the whole circuit on transistors with the extracted core and the
 sequencer's RTL in d_cosim (Icarus), from reset through the RSTB release to done. Its readings
-in the same sign-off run:
+in the CI run of ca3f002 (signoff/dctest.toml):
 
 | Reading | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -218,52 +220,57 @@ checks.
 The model bench takes the baseband roll-off at the tone, each path's response from the source to
 the RF-node fundamental (a DC of +/- 60 mV on I, then on Q, with the LO running) and the RF-node
 to RFOUT gain with LO0 held, and compares the wanted sideband with the chain deck at the same
-corner.
+corner, run as its own ngspice process beside the block runs.
 
 | Corner | Roll-off | Source to RF node, I / Q | RF gain | Model (dBm) | Chain (dBm) |
 |---|---|---|---|---|---|
-| tt | 0.859 | 0.745 / 0.747 | 1.612 | -6.70 | -6.55 |
-| ss_cold | 0.833 | 0.725 / 0.727 | 1.534 | -7.65 | -7.54 |
-| ss_hot | 0.832 | 0.700 / 0.702 | 1.372 | -8.92 | -8.72 |
-| ff_hot | 0.884 | 0.738 / 0.738 | 1.515 | -7.10 | -6.93 |
+| tt | 0.859 | 0.750 / 0.753 | 1.612 | -6.64 | -6.50 |
 
-The same bench prints the model's counter-IM3 and LO leakage beside the chain's. The LO leakage
-is the RF-node f_LO with no baseband in the path runs, and it lies within 3.7 dB of the chain's.
-The counter-IM3 from the transconductor's swept DC curve and the follower's HD3 reads 9 to 20 dB
-under the chain's, because the product arises dynamically in the RF block at f_LO, for which
-the static model has no term (listed in signoff/pending).
+The model bench at tt is from the CI run of ca3f002; its runs at the other corners had not
+finished when this was written. On the tank and model of this commit but the LO and detector of
+the commit before, the bench read 0.07 dB at ss_cold, 0.19 dB at ss_hot and 0.14 dB at ff_hot.
 
-| Corner | Counter-IM3, model / chain (dBc) | LO leakage, model / chain (dBc) |
-|---|---|---|
-| tt | -76.4 / -56.7 | -75.8 / -75.2 |
-| ss_cold | -63.6 / -51.7 | -78.0 / -75.4 |
-| ss_hot | -67.8 / -53.0 | -78.3 / -74.7 |
-| ff_hot | -67.9 / -59.1 | -73.3 / -72.4 |
+Counter-IM3 in the model has three parts, each from block runs at the same corner: the
+transconductor's third order from its DC sweep, the pair's even-order current into the tank's
+common-mode impedance near 2 f_LO (an ac run of the tank and cascodes), remixed with the tone and
+the LO third-harmonic image, and each path's HD3 with the followers driving the switched RF node
+(the RF-node fundamental at three DC levels of each sign). The last two add in amplitude. The
+model's LO leakage is the RF-node f_LO of a zero-baseband run read after 80 ns.
 
-Supply power is 38.95 mW at tt, 32.4 mW at ss_cold, 33.5 mW at ss_hot and 46.2 mW at ff_hot
-(chain, over the FFT window). The specification holds it at tt only.
+| Corner | Counter-IM3, model / chain (dBc) | Error (dB) | LO leakage, model / chain (dBc) |
+|---|---|---|---|
+| tt | -59.2 / -57.3 | 1.82 | -76.7 / -74.6 |
+
+The earlier runs named above read counter-IM3 errors of 0.4 dB at ss_cold, 2.6 dB at ss_hot and
+2.9 dB at ff_hot, so the row model_cim3_agreement (at most 3 dB) has little margin at ff_hot.
+
+Supply power is 39.10 mW at tt, 32.53 mW at ss_cold, 33.66 mW at ss_hot and 46.40 mW at ff_hot (chain, over the FFT window). The specification holds it at tt
+only.
 
 ## Long records
 
-Two records are too long for CI and run through the model as make targets.
+Three records are too long for CI and run as make targets.
 
-`make lte` puts an LTE-like multitone through the model: 300 subcarriers at 15 kHz in 4.5 MHz,
-phases from a fixed seed, 9.80 dB crest factor on the complex envelope, at the chain tone's rms
-(doc/lte_record.md). The figures below are from one run of the lte bench on the committed
-circuits at the four corners (model with block simulations, extracted follower_quad and
-mixer_switches). The ACLR is an optimistic bound, because the static model misses the dynamic
-distortion that its counter-IM3 gap shows.
+`make lte` runs one period (3.657 us) of a 16-tone record (273.4 kHz spacing, seed 171, 9.36 dB
+crest factor on the complex envelope, at the chain tone's rms) through the whole circuit on
+transistors at tt and ff_hot, and puts the same record through the static model
+(doc/lte_record.md). The run was made before the LO gates' first inverters grew, the divider's
+clock-absent hold and the detector's smaller smoothing, and was not repeated after them.
 
-| Figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| ACLR at 5 MHz, worse side (dBc) | -71.9 | -56.9 | -60.8 | -67.1 |
-| Transconductor peak current a side against bias (mA) | 13.7 / 3.06 | 13.3 / 2.80 | 11.9 / 2.91 | 13.0 / 3.31 |
-| Least follower sink Vds against its Vdsat (mV) | 134 / 99 | 143 / 83 | 179 / 118 | 118 / 118 |
-| Largest cascode Vds (V), nfet_g5v0d10v5 | 2.12 | 1.90 | 1.75 | 2.30 |
+| Figure | tt | ff_hot |
+|---|---|---|
+| ACLR at 5 MHz, worse side, transient (static model) (dBc) | -51.7 (-64.1) | -54.4 (-65.4) |
+| Gate peak a side (mV) | 161 | 157 |
+| Drain current a side, peak / least / bias (mA) | 11.5 / 0.09 / 3.06 | 10.8 / 0.19 / 3.31 |
+| Least follower sink Vds against its Vdsat (mV) | 134 / 99 | 115 / 118 |
+| Largest cascode Vds (V), nfet_g5v0d10v5 | 2.16 | 2.28 |
 
-The cascodes are thick-oxide devices because the record took nfet_01v8 cascodes to 2.28 V at
-ff_hot. At ff_hot the sink reaches its Vdsat at the deepest trough, which is listed in
-signoff/pending.
+At the record's peaks the far side of the transconductor pair falls under a tenth of its bias
+(0.29% of the period at tt), so the pair runs class-AB there, and the ACLR above is what that
+costs. The specification has no ACLR row. The gate peak over the plan's LTE condition and the
+sink's brief exit from saturation at ff_hot are listed in signoff/pending.
+
+`make duty` runs the chain against the clock's duty (see Clock duty).
 
 `make mismatch-long` runs the mismatch bench at ss_cold with 100 fixed-seed samples, of which the
 first 30 are CI's (doc/mismatch_long.md). It ran on the circuits before the cascode change; its
@@ -283,19 +290,19 @@ One sample (95) sets the worst skew, gain mismatch and image rejection, well apa
 ## Start-up and bias loop
 
 The chain ramps the supply and IREF in 5 ns, starts the clock at 10 ns, reads the muted detector
-at 80 to 100 ns and turns the tone on at 100 ns. The pMOS reference runs six 10 uA units so that
+over 210 to 250 ns and turns the tone on at 250 ns. The pMOS reference runs six 10 uA units so that
 its 2 pF of mirror gates come down in about 20 ns, VCMBB follows, and a weak inverter on NBIAS
 drives a follower that charges the 18 pF of sink gates until NBIAS nears its final level, after
 which the mirror finishes the charge. Every bias node is within 1% of its final level by 121 ns (VCAS at ss_cold), and the wanted
 sideband moves by at most 0.0023 dB between the FFT window and one 40 ns earlier.
 
 The bias block bench (bias_gen with the real followers, switches, transconductor, tank and
-detector) steps IREF from 10 to 10.5 uA. NBIAS overshoots its step by 4.0% at ss_cold and 3.5% at
-ff_hot and settles within 1% in 78 and 70 ns. VGM settles in 228 and 172 ns. Its 100 to 102%
-overshoot is VCMBB's own 20 mV step carried through the follower outputs and the 16 pF coupling
-capacitors, not ringing: in a variant of the bench with the RF nodes held, run once on the
-circuits before the thick-oxide cascodes and not committed, VGM showed none
-(doc/crossed_corners.md).
+detector) holds the RF nodes at 0.35 V through 25 ohm with every LO phase low, so that VCMBB's
+own step does not reach VGM through the coupling capacitors, and steps IREF from 10 to 10.5 uA.
+NBIAS overshoots its step by 4.1% at ss_cold and 3.5% at ff_hot and settles within 1% in 78 and
+70 ns. VGM shows no overshoot at either corner (limit 10%) and settles in 120 and 91 ns. The
+crossed bias_block runs (20 corners, schematic, doc/crossed_corners.md) give no VGM overshoot
+either.
 
 ## Drawn core
 
@@ -315,8 +322,8 @@ a follower) are junctions of the top level, because Magic extracts only their li
 RFN between grounded tracks and each LO label at the middle of its own bar. Magic's extraction in
 make layout puts about 600 fF on each follower output (124 fF of it the well overlap), 105 fF on each RF node and
 30 fF on each LO line, in place of in-cell estimates of 20, 20 and 10 fF; the top-level estimates
-between blocks stay. A chain run on the extracted core takes about 5.5 minutes of one core at tt,
-against 5 on the schematic.
+between blocks stay. The chain's run on the extracted core is timed in the README's table of
+stages.
 
 ![follower_quad](layout_follower_quad.png)
 
@@ -324,12 +331,13 @@ against 5 on the schematic.
 
 ## Crossed corners
 
-Every block bench was run once at the crossings that the ranges allow (supply against
-temperature, resistors and capacitors against the transistor corner, and sf and fs for the LO).
-Nothing stopped working. The LO gap stays positive (least 1.43 deg at fs_hot_hv) and is a row of
-signoff/crossed.toml at every LO crossing. The follower DC spans 0.291 to 0.415 V and the sink
-keeps 136 mV at an LTE trough at ss_cold_rlow, both listed in signoff/pending. The runs and
-their figures are in doc/crossed_corners.md.
+Every block bench was run at the crossings that the ranges allow (supply against temperature,
+resistors and capacitors against the transistor corner, and sf and fs for the LO), and the DC
+test at the five resistor crossings. The LO gap at the switch turn-on stays positive at every LO
+crossing (least 2.22 deg at fs_hot_hv, CI run of 2ef734c), and a good part passes the DC test at every resistor crossing;
+both are rows of signoff/crossed.toml, run in CI on the schematic. The follower DC spans 0.291 to
+0.415 V in bb_block and 0.289 to 0.453 V with the switches open in bias_block, which stays listed
+in signoff/pending. The runs and their figures are in doc/crossed_corners.md.
 
 ## Blocks
 
@@ -352,8 +360,8 @@ of signoff/crossed.toml, schematic): 10.7 ohm at tt.
 
 ## Plots
 
-The spectrum and LO plots are drawn by doc/plots.py from the chain run at tt of the same sign-off
-run (extracted core), and the layout pictures by doc/layout_plots.py from the built GDS.
+The spectrum and LO plots are drawn by doc/plots.py from the chain run at tt of the CI run of
+ca3f002 (extracted core), and the layout pictures by doc/layout_plots.py from the built GDS.
 
 ![RFOUT spectrum at tt](rfout_spectrum_tt.png)
 

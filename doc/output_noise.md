@@ -103,8 +103,9 @@ follower line falls to -164 dBc/Hz, 12.5 dB under today's. With the followers re
 the total would still be -150.17 dBc/Hz. Each lever that remains is measured below, and the three
 circuit levers together give -148.55 dBc/Hz (fold total, schematic).
 
-The supply leaves 0.68 mW at tt (chain, 39.32 mW on the extracted core), about 0.38 mA, which is
-worth under 0.2 dB on the follower line. The row therefore needs about 10 mA more in the followers
+The supply leaves 0.90 mW at tt (chain, 39.10 mW on the extracted core, with the clock-absent
+hold and the larger LO gate inverters), about 0.5 mA, which is worth about 0.2 dB on the follower
+line. The row therefore needs about 10 mA more in the followers
 and a lower source noise at the same time, and neither fits in 40 mW at 1.8 V with the
 specification's 3 kohm stimulus.
 

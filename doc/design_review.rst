@@ -326,10 +326,12 @@ figures that do not mean what they say. Rows R12 to R25 keep what was found and 
    * - R22
      - CI took 39 to 43 minutes against an aim of 30.
      - Process
-     - The configurations run side by side, the DC test and its two layout faults have a
+     - The configurations run in two lanes, the DC test and its two layout faults have a
        configuration of their own, the model bench runs its chain beside its block runs, and the
-       DC test steps at 1 ns.
-     - .ci/run on a clean clone, with each stage's time in the README
+       DC test steps at 1 ns. The repairs added work (a longer chain for settled detector
+       readings, the clock-absent bench, the model's counter-IM3 runs), and CI is still over 30
+       minutes; it stays listed as ci_time in signoff/pending.
+     - .ci/run on a clean clone, with each stage's time and a core-minute table in the README
    * - R23
      - No circuit fault was caught on a figure of the model.
      - Compliance

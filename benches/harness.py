@@ -151,6 +151,18 @@ def controls(test, step, rstb, loen):
     return "\n".join(lines)
 
 
+def released_controls():
+    """Test mode off at 1 ns, reset and LOEN held low for the op and released at 2 ns."""
+    return "\n".join([
+        "Vtest test_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)",
+        "Vstep step_src 0 0",
+        "Vrstb rstb_src 0 pwl(0 0 2n 0 2.1n {vdd})",
+        "Vloen loen_src 0 pwl(0 0 2n 0 2.1n {vdd})",
+        "Rtest test_src test 1k", "Rstep step_src step 1k", "Rrstb rstb_src rstb 1k",
+        "Rloen loen_src loen 1k",
+    ])
+
+
 def clock(start=None):
     """1.4 GHz clock through 50 ohm, or held with CLKP low when start is None."""
     if start is None:

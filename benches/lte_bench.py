@@ -104,12 +104,7 @@ def transient_body(bins, phases, amplitude):
              *[f"v(xdut.o{side})" for side in SINKS], *[f"v(xdut.xfollow.t{side})" for side in SINKS]]
     return "\n".join([
         harness.supply(),
-        "Vtest test_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)",
-        "Vstep step_src 0 0",
-        "Vrstb rstb_src 0 pwl(0 0 2n 0 2.1n {vdd})",
-        "Vloen loen_src 0 pwl(0 0 2n 0 2.1n {vdd})",
-        "Rtest test_src test 1k", "Rstep step_src step 1k", "Rrstb rstb_src rstb 1k",
-        "Rloen loen_src loen 1k",
+        harness.released_controls(),
         harness.clock(f"{CLOCK_START}"),
         envelope_source("envi", "envi", bins, phases, amplitude, "cos"),
         envelope_source("envq", "envq", bins, phases, amplitude, "sin"),

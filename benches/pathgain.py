@@ -23,12 +23,7 @@ def body(corner):
     """Whole circuit with its controls held for the op (reset, LOEN low) and released for the transient."""
     return "\n".join([
         harness.supply(),
-        "Vtest test_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)",
-        "Vstep step_src 0 0",
-        "Vrstb rstb_src 0 pwl(0 0 2n 0 2.1n {vdd})",
-        "Vloen loen_src 0 pwl(0 0 2n 0 2.1n {vdd})",
-        "Rtest test_src test 1k", "Rstep step_src step 1k", "Rrstb rstb_src rstb 1k",
-        "Rloen loen_src loen 1k",
+        harness.released_controls(),
         harness.clock(f"{CLOCK_START}"),
         harness.baseband(ac=True),
         harness.loads(),

@@ -353,3 +353,44 @@ figures that do not mean what they say. Rows R12 to R25 keep what was found and 
      - The duty that the clock source must hold is stated in the datasheet. A duty corrector was
        weighed and not added (doc/clock_duty.md).
      - make duty, recorded in doc/clock_duty.md
+
+Review of the mid-band plan
+---------------------------
+
+The mid band (1710 to 1980 MHz) is not built yet. These findings on its plan stand for the stage
+that builds it, and no run covers them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The low band's 30-sample worst skew (3.8 ps) is about 2 sigma, not 3. At 1.925 GHz the
+       2.5 deg limit is 3.6 ps, so a fixed set of 30 would fail the skew and gain rows.
+     - Mid-band mismatch rows
+     - Skew budgeted at 0.8 ps sigma and pulse-width mismatch at 1 ps sigma.
+     - The mid band's stage: a 30-sample lo_mid mismatch bench at ss_cold
+   * - M2
+     - CMOS 25% gates pass no pulse at 1.925 GHz at ss_cold and ss_hot, and draw 5.9 mA at tt for
+       a 60 deg pulse.
+     - Blocks the mid band's function and power
+     - Current-mode latches and gates with CMOS drivers only at the switches, designed on a
+       block bench first.
+     - The mid band's stage: lo_mid's block bench at every corner
+   * - M3
+     - The mid chain at four corners and its mismatch runs do not fit CI's 30 minutes beside
+       today's benches.
+     - Process
+     - A core-minute table, the mid chain at a coarse step where its figures allow, short
+       mismatch transients, every new bench timed.
+     - The README's table; CI time, already over its aim for the low band (ci_time)
+   * - M4
+     - Two detectors joined at VDET halve the locked low-band step.
+     - Changes a locked row's figure
+     - VDET through pass gates driven by BAND, or one shared load and smoothing network.
+     - The mid band's stage: detector_step and detector_step_block with the mid band attached

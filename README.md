@@ -63,7 +63,7 @@ full over the last 80 ns, and prints how far VDET moves within each reading; wit
 muted throughout it reads a step of 0.16 mV at ss_hot (doc/detector_reading.md). The LO gap and pulse
 width are measured where a switch turns on, at the follower level plus a switch-sized device's
 Vth at that corner. Two follower gains are quoted: follower_quad's own row (at least 0.97, with
-the switches held open, 0.980 at ff_hot in the sign-off run of 7cac735) and the chain's in-chain gain with the switched RF
+the switches held open, 0.980 at ff_hot in the CI run of ca3f002) and the chain's in-chain gain with the switched RF
 node on the outputs (0.912 to 0.929 over the corners), printed beside the RF-node ratio (the wanted tone at
 the RF node over the filter output, 0.731 to 0.766).
 
@@ -93,8 +93,9 @@ stages of the CI run named under Results took:
 | pip and tool check | 3 s |
 | Unit tests (pytest) | 12 s |
 | Layouts (make layout) | about 20 s |
-| signoff/crossed.toml, second lane | 11 minutes (CI run of 2ef734c, the same circuits) |
-| signoff/dctest.toml, second lane, with its two layout faults | 14 minutes (CI run of 2ef734c, the same circuits) |
+| signoff/crossed.toml, second lane | 1271 s |
+| signoff/dctest.toml, second lane, with its two layout faults | 1305 s |
+| signoff/follower_quad.toml and signoff/mixer_switches.toml, second lane | 70 s and 25 s |
 | signoff/recqmod.toml, first lane | over 35 minutes; the chain benches alone took about 31 minutes each |
 
 CI does not yet meet its 30-minute aim, and the item stands in signoff/pending. The CPU times

@@ -334,7 +334,7 @@ stages.
 Every block bench was run at the crossings that the ranges allow (supply against temperature,
 resistors and capacitors against the transistor corner, and sf and fs for the LO), and the DC
 test at the five resistor crossings. The LO gap at the switch turn-on stays positive at every LO
-crossing (least 2.22 deg at fs_hot_hv, CI run of 2ef734c), and a good part passes the DC test at every resistor crossing;
+crossing (least 2.22 deg at fs_hot_hv, CI run of ca3f002), and a good part passes the DC test at every resistor crossing;
 both are rows of signoff/crossed.toml, run in CI on the schematic. The follower DC spans 0.291 to
 0.415 V in bb_block and 0.289 to 0.453 V with the switches open in bias_block, which stays listed
 in signoff/pending. The runs and their figures are in doc/crossed_corners.md.

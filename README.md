@@ -96,7 +96,7 @@ stages of the CI run named under Results took:
 | signoff/crossed.toml, second lane | 1271 s |
 | signoff/dctest.toml, second lane, with its two layout faults | 1305 s |
 | signoff/follower_quad.toml and signoff/mixer_switches.toml, second lane | 70 s and 25 s |
-| signoff/recqmod.toml, first lane | over 35 minutes; the chain benches alone took about 31 minutes each |
+| signoff/recqmod.toml, first lane | over 45 minutes; the chain benches alone took about 31 minutes each |
 
 CI does not yet meet its 30-minute aim, and the item stands in signoff/pending. The CPU times
 that ps showed for single runs in that CI run were about 17 minutes for a chain at one corner

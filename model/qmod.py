@@ -77,33 +77,28 @@ def counter_im3_dbc(g1, g3, rf_amplitude, follower_hd3=0.0, third_ratio=1 / 3):
     return 20 * math.log10(ratio)
 
 
-def odd_coefficients(x, y, span, order=5):
-    """First- and third-order coefficients of an odd polynomial fitted over |x| <= span."""
+def _parity_fit(x, y, span, powers, kind):
+    """Least-squares coefficients of the given powers of x over |x| <= span."""
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
     if x.shape != y.shape:
         raise ValueError("x and y differ in length")
     inside = np.abs(x) <= span
-    powers = list(range(1, order + 1, 2))
     if inside.sum() < len(powers) + 2:
-        raise ValueError(f"{inside.sum()} points within {span} are too few for an odd fit")
+        raise ValueError(f"{inside.sum()} points within {span} are too few for an {kind} fit")
     basis = np.stack([x[inside] ** k for k in powers], axis=1)
-    coefficients = np.linalg.lstsq(basis, y[inside], rcond=None)[0]
+    return np.linalg.lstsq(basis, y[inside], rcond=None)[0]
+
+
+def odd_coefficients(x, y, span, order=5):
+    """First- and third-order coefficients of an odd polynomial fitted over |x| <= span."""
+    coefficients = _parity_fit(x, y, span, list(range(1, order + 1, 2)), "odd")
     return coefficients[0], coefficients[1]
 
 
 def even_coefficients(x, y, span, order=4):
     """Constant and second-order coefficients of an even polynomial fitted over |x| <= span."""
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if x.shape != y.shape:
-        raise ValueError("x and y differ in length")
-    inside = np.abs(x) <= span
-    powers = list(range(0, order + 1, 2))
-    if inside.sum() < len(powers) + 2:
-        raise ValueError(f"{inside.sum()} points within {span} are too few for an even fit")
-    basis = np.stack([x[inside] ** k for k in powers], axis=1)
-    coefficients = np.linalg.lstsq(basis, y[inside], rcond=None)[0]
+    coefficients = _parity_fit(x, y, span, list(range(0, order + 1, 2)), "even")
     return coefficients[0], coefficients[1]
 
 

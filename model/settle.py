@@ -6,18 +6,24 @@ from . import qmod, spectrum
 from .spectrum import WaveformError
 
 
-def period_mean(time, value, period, step=None):
-    """Running mean of value over one period, on a uniform grid of centres.
-
-    The LO ripple on a bias node lasts a fraction of an LO period, so the start-up is judged on the
-    mean over each period rather than on the ripple's peaks.
-    """
+def _waveform(time, value):
+    """Time and value as float vectors of one length, time strictly increasing."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape or len(time) < 4:
         raise WaveformError("waveform needs matching time and value vectors")
     if np.any(np.diff(time) <= 0):
         raise WaveformError("time is not strictly increasing")
+    return time, value
+
+
+def period_mean(time, value, period, step=None):
+    """Running mean of value over one period, on a uniform grid of centres.
+
+    The LO ripple on a bias node lasts a fraction of an LO period, so the start-up is judged on the
+    mean over each period rather than on the ripple's peaks.
+    """
+    time, value = _waveform(time, value)
     if not np.all(np.isfinite(value)):
         raise WaveformError("non-finite value")
     if time[-1] - time[0] < 2 * period:
@@ -67,12 +73,7 @@ def reading_drift_mv(time, value, start, stop, span=10e-9):
 
     The default span is seven LO periods, so that the ripple at the LO's harmonics averages out.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or len(time) < 4:
-        raise WaveformError("waveform needs matching time and value vectors")
-    if np.any(np.diff(time) <= 0):
-        raise WaveformError("time is not strictly increasing")
+    time, value = _waveform(time, value)
     if stop - start < 2 * span:
         raise WaveformError("the window is shorter than two spans")
     if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:

@@ -60,7 +60,7 @@ stays in signoff/pending with its best figure.
 
 The chain reads VDET through a 10 Mohm meter, muted over the 40 ns before the tone starts and
 full over the last 80 ns, and prints how far VDET moves within each reading; with the baseband
-muted throughout it reads a step of 0.16 mV at ss_hot (doc/detector_reading.md). The LO gap and pulse
+muted throughout it reads a step of 0.02 mV at tt and 0.16 mV at ss_hot (doc/detector_reading.md). The LO gap and pulse
 width are measured where a switch turns on, at the follower level plus a switch-sized device's
 Vth at that corner. Two follower gains are quoted: follower_quad's own row (at least 0.97, with
 the switches held open, 0.980 at ff_hot in the CI run of ca3f002) and the chain's in-chain gain with the switched RF

@@ -29,13 +29,14 @@ printed a detector step of 312.8 mV. The row passed on the charging curve, not o
 
 With the baseband muted throughout, the chain must read a step far under 50 mV. Runs on the
 committed circuits (extracted follower_quad and mixer_switches, the other cells as schematics).
-The run at tt passed signoff's 30-minute limit on a loaded machine and is listed here once it has
-run alone:
+The run at tt passed signoff's 30-minute limit on a loaded machine the first time and was run
+again alone (`--corner tt --at mute=1`):
 
     signoff sim signoff/recqmod.toml chain --corner tt,ss_hot --at mute=1 -j 2
 
 | Run | det_muted_v | det_full_v | det_step_mv | det_muted_drift_mv |
 |---|---|---|---|---|
+| chain, tt, mute=1 | 0.6369 | 0.6369 | 0.02 | 0.05 |
 | chain, ss_hot, mute=1 | 0.7185 | 0.7187 | 0.16 | 0.12 |
 
 The muted runs fail the rows that need a tone (function, wanted power, image rejection,

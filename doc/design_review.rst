@@ -285,7 +285,8 @@ figures that do not mean what they say. Rows R12 to R25 keep what was found and 
        common-mode impedance, remixed with the tone and the LO third-harmonic image, and the
        paths' HD3 with the followers on the switched RF node.
      - rf_block row cim3_block_low_coupling (k = 0.5, every corner); model bench row
-       model_cim3_agreement (within 3 dB, every corner)
+       model_cim3_agreement (within 3 dB, every corner; missed at ss_hot by 0.11 dB and listed in
+       signoff/pending)
    * - R17
      - The LTE record's ACLR came from the static model and was called an optimistic bound. A
        two-tone drive of rf_block gives IM3 17 dB above that model.

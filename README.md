@@ -44,7 +44,8 @@ Baluns", section 3.1.
 | RF-node ratio to the filter output (printed) | | 0.766 | 0.751 | 0.731 | 0.758 | chain |
 | DC test readings outside the windows | 0 | 0 | 0 | 0 | 0 | dctest |
 
-The other rows (model agreement, model counter-IM3, the mismatch rows, the LO, clock-absent, RF
+The model's counter-IM3 misses its own 3 dB agreement row at ss_hot (3.11 dB) and stands in
+signoff/pending. The other rows (model agreement, the mismatch rows, the LO, clock-absent, RF
 and bias block rows, the crossed corners, the drawn cells and the logic) are met in the bench
 runs named in doc/datasheet.md and doc/design_review.rst. The sign-off run below had not reached
 them when these tables were written, and the landing run of CI judges every row.

@@ -241,8 +241,10 @@ model's LO leakage is the RF-node f_LO of a zero-baseband run read after 80 ns.
 |---|---|---|---|
 | tt | -59.2 / -57.3 | 1.82 | -76.7 / -74.6 |
 
-The earlier runs named above read counter-IM3 errors of 0.4 dB at ss_cold, 2.6 dB at ss_hot and
-2.9 dB at ff_hot, so the row model_cim3_agreement (at most 3 dB) has little margin at ff_hot.
+In the same CI run the model bench read a wanted-power error of 0.10 dB at ss_cold and 0.21 dB at
+ss_hot, and counter-IM3 errors of 0.75 dB at ss_cold and 3.11 dB at ss_hot. The row
+model_cim3_agreement (at most 3 dB) is therefore missed at ss_hot and stands in signoff/pending;
+an earlier run of the same model read 2.9 dB at ff_hot.
 
 Supply power is 39.10 mW at tt, 32.53 mW at ss_cold, 33.66 mW at ss_hot and 46.40 mW at ff_hot (chain, over the FFT window). The specification holds it at tt
 only.

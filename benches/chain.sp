@@ -4,8 +4,9 @@ Recqmod chain transient, whole circuit on transistors
 * The baseband tone starts at ton, after the detector has settled with the baseband muted; the
 * FFT window starts 150 ns after ton (benches/chain_post.py keeps the windows).
 .param fclk=1.4e9 fbb={1.4e9/256} tclk=10n ton=250n abb={0.1*sqrt(2)/2}
-* duty is CLKP's high time over the clock period; mute=1 holds the baseband at VCMBB throughout.
-.param duty=0.5 mute=0
+* duty is CLKP's high time over the clock period; mute=1 holds the baseband at VCMBB throughout;
+* skew delays CLKN against CLKP's complement.
+.param duty=0.5 mute=0 skew=0
 .param bbscale={1-mute}
 
 * SUPPLY AND REFERENCE
@@ -18,7 +19,7 @@ Iref vdd iref pwl(0 0 5n 10u)
 
 * CLOCK
 Vclkp clkp_src 0 pulse(0 {vdd} {tclk} 40p 40p {duty/fclk - 40p} {1/fclk})
-Vclkn clkn_src 0 pulse({vdd} 0 {tclk} 40p 40p {duty/fclk - 40p} {1/fclk})
+Vclkn clkn_src 0 pulse({vdd} 0 {tclk + skew} 40p 40p {duty/fclk - 40p} {1/fclk})
 Rclkp clkp_src clkp 50
 Rclkn clkn_src clkn 50
 

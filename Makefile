@@ -2,7 +2,7 @@ CONFIG := signoff/recqmod.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: sim check test signoff blocks corners lock plots layout lte mismatch-long duty
+.PHONY: sim check test signoff blocks corners lock plots layout lte mismatch-long duty accuracy
 
 # Chain transient at the typical corner
 sim: layout
@@ -14,25 +14,36 @@ check: test layout signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Two lanes side by side: recqmod on six cores, the other configurations one
-# after another on two. The runs must not inherit this make's job server,
-# because the flow bench calls the OpenROAD flow's own make.
+# The lanes follow the cores that the machine has. From four cores up, two lanes
+# run side by side: recqmod on all but two, the other configurations one after
+# another on two. Under four, every configuration runs in turn on all cores.
+# The runs must not inherit this make's job server, because the flow bench
+# calls the OpenROAD flow's own make.
+CORES := $(shell nproc)
+WIDE := $(shell [ $(CORES) -ge 4 ] && echo yes)
+MAIN_CORES := $(if $(WIDE),$(shell echo $$(( $(CORES) - 2 ))),$(CORES))
+OTHER_CORES := $(if $(WIDE),2,$(CORES))
 SIGNOFF_OTHERS := $(filter-out signoff/recqmod.toml,$(CONFIGS))
 SIGNOFF_RUN = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run
 
 signoff:
+ifeq ($(WIDE),yes)
 	@$(MAKE) --no-print-directory -k -j 2 --output-sync=target signoff-recqmod signoff-others
+else
+	@status=0; $(MAKE) --no-print-directory signoff-recqmod || status=1; \
+	$(MAKE) --no-print-directory signoff-others || status=1; exit $$status
+endif
 
 .PHONY: signoff-recqmod signoff-others
 signoff-recqmod:
-	@echo "== signoff run signoff/recqmod.toml"
-	@start=$$(date +%s); status=0; $(SIGNOFF_RUN) signoff/recqmod.toml -j 6 || status=$$?; \
+	@echo "== signoff run signoff/recqmod.toml on $(MAIN_CORES) cores"
+	@start=$$(date +%s); status=0; $(SIGNOFF_RUN) signoff/recqmod.toml -j $(MAIN_CORES) || status=$$?; \
 	echo "== signoff/recqmod.toml: exit $$status after $$(( $$(date +%s) - start )) s"; exit $$status
 
 signoff-others:
 	@failed=0; for config in $(SIGNOFF_OTHERS); do \
-		echo "== signoff run $$config"; \
-		start=$$(date +%s); status=0; $(SIGNOFF_RUN) $$config -j 2 || status=$$?; \
+		echo "== signoff run $$config on $(OTHER_CORES) cores"; \
+		start=$$(date +%s); status=0; $(SIGNOFF_RUN) $$config -j $(OTHER_CORES) || status=$$?; \
 		echo "== $$config: exit $$status after $$(( $$(date +%s) - start )) s"; \
 		[ $$status -eq 0 ] || failed=1; \
 	done; exit $$failed
@@ -90,6 +101,23 @@ DUTY_CYCLES ?= 0.48,0.49,0.5,0.51,0.52
 duty: layout
 	signoff sim $(CONFIG) chain --corner tt,ss_cold --at duty=$(DUTY_CYCLES) -j 4 --out build/duty
 	$(PYTHON) doc/records.py duty build/duty/spec/values.csv
+
+# Chain against the delay of CLKN behind CLKP's complement at tt and ss_cold (not part of check)
+.PHONY: legs
+LEG_SKEWS ?= -30e-12,0,10e-12,20e-12,30e-12,60e-12
+legs: layout
+	signoff sim $(CONFIG) chain --corner tt,ss_cold --at skew=$(LEG_SKEWS) -j 4 --out build/legs
+	$(PYTHON) doc/records.py legs build/legs/spec/values.csv
+
+# Step control of CI against the reference setting, side by side: the chain and the
+# model bench at tt and ss_hot, and the first mismatch samples at ss_cold up to the
+# worst sample of CI's 30 (not part of check)
+ACCURACY_SAMPLES ?= 2
+accuracy: layout
+	signoff sim $(CONFIG) chain model --corner tt,ss_hot --at reference=0,1 -j $(CORES) --out build/accuracy
+	signoff sim $(CONFIG) mismatch --corner ss_cold --samples $(ACCURACY_SAMPLES) --at reference=0,1 \
+		-j $(CORES) --out build/accuracy_mismatch
+	$(PYTHON) doc/records.py accuracy build/accuracy/spec build/accuracy_mismatch/spec
 
 # Mismatch bench at ss_cold with more fixed-seed samples than CI, about 50 minutes on 3 cores
 MISMATCH_SAMPLES ?= 100

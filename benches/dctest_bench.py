@@ -6,10 +6,12 @@ tester drives a differential DC onto both baseband pairs through the 3 kohm sour
 from each ATB pin and reads both pins at the end of every held state.
 """
 
+import os
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -23,7 +25,7 @@ import harness  # noqa: E402
 RTL = harness.ROOT / "rtl" / "test_sequencer.sv"
 CLOCK_PERIOD = 20e-9
 START = 200e-9
-STOP = 1.3e-6
+CLOCK_FILE = "tester_clock.txt"
 
 # TESTER SETTINGS
 DIFF_I = 0.050  # differential DC on the I pair
@@ -41,17 +43,78 @@ LEVEL_WINDOW = (0.22, 0.50)
 DRIFT_MAX = 0.005
 OFF_DROP_MIN = 0.030
 HOLD_MIN = 160e-9
-TIME_STEP = 1e-9  # state boundaries are read from the sampled pads
+HOLD_TOLERANCE = 1e-9  # state boundaries are read from the sampled pads
 READ_BEFORE_END = 2e-9
 DRIFT_SPAN = 120e-9
 
 STATES = ("off", "q0", "q1", "q2", "q3")
 SIGNALS = ("atbp", "atbn", "hold", "loen", "phase1", "phase0", "test", "step", "rstb", "done")
+CONTROLS = ("hold", "loen", "phase1", "phase0")  # the levels that name a held state
+
+
+# STEP CONTROL
+class StepControl(NamedTuple):
+    stop: float
+    max_step: float | None  # None leaves ngspice's own cap, the 1 ns step
+    digital_clock: bool
+    xspice_trtol: int | None
+    sequencer_delay: float | None
+    klu: bool
+
+
+# ngspice cuts trtol from 7 to 1 whenever a circuit holds XSPICE devices, and each edge of an
+# analog tester clock cost about nine timepoints (4,082 in the reference run at tt, 941 now).
+# The clock reaches the sequencer as d_source events, trtol is set back to 7, the cap is 5 ns,
+# and the run stops 54 ns after done instead of 208 ns.
+# d_cosim cannot take a step back: when the step that holds a clock edge runs past the
+# sequencer's output delay, it shortens that step, and a retried step can end before the edge
+# ("time reversal" from the Icarus shim). The output delay is therefore kept above the cap.
+REFERENCE = StepControl(stop=1.3e-6, max_step=None, digital_clock=False, xspice_trtol=None,
+                        sequencer_delay=None, klu=False)
+CURRENT = StepControl(stop=1.15e-6, max_step=5e-9, digital_clock=True, xspice_trtol=7,
+                      sequencer_delay=6e-9, klu=True)
+TIME_STEP = 1e-9
+
+
+def step_control(environ=None):
+    """CURRENT, or REFERENCE when signoff sets reference=1."""
+    environ = os.environ if environ is None else environ
+    text = environ.get("SIGNOFF_REFERENCE", "0")
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise harness.BenchError(f"reference={text!r} is neither 0 nor 1") from error
+    if value not in (0.0, 1.0):
+        raise harness.BenchError(f"reference={text!r} is neither 0 nor 1")
+    return REFERENCE if value == 1.0 else CURRENT
 
 
 # DECK
-def body(corner):
+def tester_clock(setting):
+    """The 50 MHz tester clock's analog source, and the bridges and sources of the sequencer's inputs."""
+    if not setting.digital_clock:
+        source = f"Vclock tclk 0 pulse(0 1 {CLOCK_PERIOD / 2} 0.1n 0.1n {CLOCK_PERIOD / 2 - 0.1e-9} {CLOCK_PERIOD})"
+        return [source], ["Atester [tclk trst tstart] [dclk drst dstart] tester_in"]
+    return [], ["Atester [trst tstart] [drst dstart] tester_in",
+                f".model tester_clock d_source input_file=\"{CLOCK_FILE}\"",
+                "Aclock [dclk] tester_clock"]
+
+
+def clock_events(stop):
+    """d_source lines: low from 0, rising at each half period and falling at each period."""
+    lines = ["0 0s"]
+    period = 0
+    while (period + 0.5) * CLOCK_PERIOD < stop:
+        lines.append(f"{(period + 0.5) * CLOCK_PERIOD:.6e} 1s")
+        lines.append(f"{(period + 1) * CLOCK_PERIOD:.6e} 0s")
+        period += 1
+    return "\n".join(lines) + "\n"
+
+
+def body(corner, setting=CURRENT):
     vdd = corner.vdd
+    clock_source, inputs = tester_clock(setting)
+    delay = "" if setting.sequencer_delay is None else f" delay={setting.sequencer_delay}"
     return "\n".join([
         "* SUPPLY AND REFERENCE",
         "Vsupply vsup 0 pwl(0 0 5n {vdd})",
@@ -64,7 +127,7 @@ def body(corner):
         harness.clock(None),
         "",
         "* TESTER CLOCK, RESET AND START",
-        f"Vclock tclk 0 pulse(0 1 {CLOCK_PERIOD / 2} 0.1n 0.1n {CLOCK_PERIOD / 2 - 0.1e-9} {CLOCK_PERIOD})",
+        *clock_source,
         "Vreset trst 0 pwl(0 0 50n 0 50.1n 1)",
         f"Vstart tstart 0 pwl(0 0 {START} 0 {START + 0.1e-9} 1 {START + 2 * CLOCK_PERIOD} 1 "
         f"{START + 2 * CLOCK_PERIOD + 0.1e-9} 0)",
@@ -73,8 +136,8 @@ def body(corner):
         # A threshold band would pass 0 -> x -> 1, which Verilog counts as two rising edges.
         ".model tester_in adc_bridge in_low=0.5 in_high=0.5",
         f".model pads_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n",
-        ".model sequencer d_cosim simulation=\"ivlng\" sim_args=[\"test_sequencer.vvp\"]",
-        "Atester [tclk trst tstart] [dclk drst dstart] tester_in",
+        f".model sequencer d_cosim simulation=\"ivlng\" sim_args=[\"test_sequencer.vvp\"]{delay}",
+        *inputs,
         "Asequencer [dclk drst dstart] [dtest dstep drstb dloen dphase1 dphase0 dhold ddone] sequencer",
         "Apads [dtest dstep drstb dloen dphase1 dphase0 dhold ddone] "
         "[test_pad step_pad rstb_pad loen_pad phase1 phase0 hold done] pads_out",
@@ -100,13 +163,18 @@ def body(corner):
         f"Iatbn atbn vss {LOAD}",
         "",
         harness.top_instance(),
+        *([".option klu"] if setting.klu else []),
     ])
 
 
-def control():
+def control(setting=CURRENT):
     vectors = " ".join(f"v({name})" for name in SIGNALS)
+    tran = f"tran {TIME_STEP} {setting.stop}"
+    if setting.max_step is not None:
+        tran += f" 0 {setting.max_step}"
     return "\n".join([
-        f"tran {TIME_STEP} {STOP}",
+        *([f"set xtrtol={setting.xspice_trtol}"] if setting.xspice_trtol is not None else []),
+        tran,
         f"wrdata dctest.txt {vectors}",
     ])
 
@@ -146,11 +214,30 @@ def held_states(table, vdd):
     first = 0
     for index in range(1, len(time) + 1):
         if index == len(time) or names[index] != names[first]:
-            if names[first] != -2:
+            start, end = edge_time(table, first, vdd), edge_time(table, index, vdd)
+            # A sample taken where the two phase bits pass each other names a state of no length.
+            if names[first] != -2 and end - start >= HOLD_TOLERANCE:
                 label = "off" if names[first] == -1 else f"q{names[first]}"
-                states.append((label, time[first], time[min(index, len(time) - 1)]))
+                states.append((label, start, end))
             first = index
     return states
+
+
+def edge_time(table, index, vdd):
+    """Where the last of the controls that change between samples index - 1 and index crosses vdd / 2.
+
+    The crossing is interpolated, so that the hold times do not depend on the step control.
+    """
+    time = table["time"]
+    if index <= 0 or index >= len(time):
+        return time[min(max(index, 0), len(time) - 1)]
+    crossings = []
+    for name in CONTROLS:
+        before, after = table[name][index - 1], table[name][index]
+        if (before > vdd / 2) != (after > vdd / 2):
+            share = (vdd / 2 - before) / (after - before)
+            crossings.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return max(crossings, default=time[index])
 
 
 def level_at(table, name, moment):
@@ -166,7 +253,7 @@ def judge(table, vdd):
         raise harness.BenchError("hold never rose")
     hold_min = min(end - start for _, start, end in states)
     figures = {"hold_min_ns": hold_min * 1e9}
-    if hold_min < HOLD_MIN - TIME_STEP:
+    if hold_min < HOLD_MIN - HOLD_TOLERANCE:
         failures.append(f"a state is held {hold_min * 1e9:.0f} ns")
     if names != list(STATES):
         failures.append(f"held states {' '.join(names)}, not {' '.join(STATES)}")
@@ -218,8 +305,12 @@ def judge(table, vdd):
 
 def main():
     corner = harness.Corner()
+    setting = step_control()
     compile_sequencer(corner.folder)
-    text = harness.deck(corner, "Recqmod DC test with the sequencer in d_cosim", body(corner), control())
+    if setting.digital_clock:
+        (corner.folder / CLOCK_FILE).write_text(clock_events(setting.stop))
+    text = harness.deck(corner, "Recqmod DC test with the sequencer in d_cosim", body(corner, setting),
+                        control(setting))
     harness.run_ngspice(corner, "dctest", text, [])
     figures, failures = judge(read_table(corner.folder / "dctest.txt"), corner.vdd)
     for failure in failures:

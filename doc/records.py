@@ -1,7 +1,9 @@
-"""Tables for doc/mismatch_long.md and doc/lte_record.md from the runs that made them.
+"""Tables for the records in doc/ from the runs that made them.
 
     python3 doc/records.py mismatch build/mismatch_long/spec/values.csv
     python3 doc/records.py lte RUN/spec/lte/tt/command.log RUN/spec/lte/ff_hot/command.log
+    python3 doc/records.py duty build/duty/spec/values.csv
+    python3 doc/records.py accuracy build/accuracy/spec build/accuracy_mismatch/spec
 """
 
 import csv
@@ -142,6 +144,125 @@ def duty_table(path, row="image_rejection"):
     return "\n".join(out)
 
 
+def legs_table(path, first="image_rejection"):
+    """One line a row and corner, one column a clock-leg skew, from runs made with --at skew=..."""
+    table = {}
+    units = {}
+    for name, samples in read_values(path).items():
+        for value, where, unit in samples:
+            match = re.fullmatch(r"(\S+) skew=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", where)
+            if match is None:
+                raise RecordError(f"{path}: {name} at {where!r} has no skew")
+            skew = float(match.group(2))
+            line = table.setdefault(name, {}).setdefault(match.group(1), {})
+            if skew in line:
+                raise RecordError(f"{path}: {name} at {where!r} twice")
+            line[skew] = value
+            units[name] = unit
+    if first not in table:
+        raise RecordError(f"{path}: no values for {first}")
+    skews = sorted({skew for row in table.values() for line in row.values() for skew in line})
+    out = ["| Row | Corner | " + " | ".join(f"{1e12 * skew:g} ps" for skew in skews) + " |",
+           "|---|---|" + "---|" * len(skews)]
+    for name in [first] + sorted(set(table) - {first}):
+        for corner in sorted(table[name]):
+            line = table[name][corner]
+            missing = [f"{1e12 * skew:g} ps" for skew in skews if skew not in line]
+            if missing:
+                raise RecordError(f"{path}: {name} at {corner} has no value at {', '.join(missing)}")
+            label = f"{name} ({units[name]})" if units[name] else name
+            out.append(f"| {label} | {corner} | " + " | ".join(f"{line[skew]:.4g}" for skew in skews) + " |")
+    return "\n".join(out)
+
+
+# STEP CONTROL ACCURACY
+# Each bench runs once with reference=1 (the step control and length before the
+# verification budget) and once with reference=0 (the ones that CI uses). A
+# figure named here must move by no more than its tolerance.
+TOLERANCES = {
+    "chain": {"irr_dbc": 1.0, "wanted_dbm": 0.05, "cim3_dbc": 1.5, "det_step_mv": 2.0,
+              "lo_gap_on_deg": 1.0, "power_mw": 0.1},
+    "model": {"chain_wanted_dbm": 0.05, "model_wanted_dbm": 0.05, "chain_cim3_dbc": 1.5,
+              "model_cim3_dbc": 1.5},
+    "mismatch": {"skew_deg": 0.02, "gain_mismatch_pct": 0.02, "irr_dbc": 0.3},
+}
+RUN_FOLDER = re.compile(r"(?P<corner>[a-z_]+?)_reference_(?P<reference>[01])\.0(?:_sample_(?P<sample>\d+))?")
+
+
+def run_figures(path):
+    """Every 'name = number' a run printed; a name printed twice is numbered (offset_mv, offset_mv.2)."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error}") from error
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match is None:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            continue
+        if not math.isfinite(value):
+            raise RecordError(f"{path}: non-finite value in {line.strip()}")
+        name = match.group(1)
+        count = sum(1 for key in found if key == name or key.startswith(name + "."))
+        found[name if count == 0 else f"{name}.{count + 1}"] = value
+    if not found:
+        raise RecordError(f"{path}: no figures")
+    return found
+
+
+def accuracy_runs(folders):
+    """{(bench, corner, sample): {reference: figures}} from signoff sim's run folders."""
+    runs = {}
+    for folder in folders:
+        folder = Path(folder)
+        if not folder.is_dir():
+            raise RecordError(f"no folder {folder}")
+        for run in sorted(path for path in folder.glob("*/*") if path.is_dir()):
+            match = RUN_FOLDER.fullmatch(run.name)
+            if match is None:
+                continue
+            log = run / "command.log" if (run / "command.log").is_file() else run / "run.log"
+            key = (run.parent.name, match.group("corner"), match.group("sample"))
+            runs.setdefault(key, {})[int(match.group("reference"))] = run_figures(log)
+    if not runs:
+        raise RecordError("no runs with reference=0 and reference=1")
+    for key, pair in runs.items():
+        if set(pair) != {0, 1}:
+            raise RecordError(f"{key[0]} at {key[1]} has only reference={next(iter(pair))}")
+    return runs
+
+
+def accuracy_table(folders):
+    """Figures of both settings side by side, and how many named ones moved past their tolerance."""
+    out = ["| Bench | Corner | Figure | Reference step control | CI step control | Change | Tolerance |",
+           "|---|---|---|---|---|---|---|"]
+    outside = []
+    for (bench, corner, sample), pair in sorted(accuracy_runs(folders).items(),
+                                                key=lambda item: (item[0][0], item[0][1], int(item[0][2] or 0))):
+        where = corner if sample is None else f"{corner} sample {sample}"
+        tolerances = TOLERANCES.get(bench, {})
+        missing = [name for name in tolerances if name in pair[1] and name not in pair[0]]
+        if missing:
+            raise RecordError(f"{bench} at {where}: reference=0 did not print {', '.join(missing)}")
+        for name in sorted(set(pair[0]) & set(pair[1])):
+            old, new = pair[1][name], pair[0][name]
+            change = new - old
+            limit = tolerances.get(name)
+            if limit is None:
+                mark = ""
+            elif abs(change) <= limit:
+                mark = f"{limit:g}"
+            else:
+                mark = f"{limit:g}, outside"
+                outside.append(f"{bench} {where} {name}")
+            out.append(f"| {bench} | {where} | {name} | {old:.4g} | {new:.4g} | {change:+.3g} | {mark} |")
+    return "\n".join(out), outside
+
+
 def main(argv):
     if len(argv) >= 3 and argv[1] == "mismatch" and len(argv) == 3:
         print(mismatch_table(argv[2]))
@@ -149,9 +270,16 @@ def main(argv):
         print(lte_table(argv[2:]))
     elif len(argv) == 3 and argv[1] == "duty":
         print(duty_table(argv[2]))
+    elif len(argv) == 3 and argv[1] == "legs":
+        print(legs_table(argv[2]))
+    elif len(argv) >= 3 and argv[1] == "accuracy":
+        table, outside = accuracy_table(argv[2:])
+        print(table)
+        if outside:
+            raise SystemExit(f"outside their tolerance: {'; '.join(outside)}")
     else:
         raise SystemExit("usage: records.py mismatch VALUES.csv | records.py lte COMMAND.log ... | "
-                         "records.py duty VALUES.csv")
+                         "records.py duty VALUES.csv | records.py accuracy SPEC_FOLDER ...")
 
 
 if __name__ == "__main__":

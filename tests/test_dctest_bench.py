@@ -197,3 +197,92 @@ def test_levels_past_either_edge_fail_on_the_outer_pins(shift, edge):
         assert figures["level_min_v"] < dctest.LEVEL_WINDOW[0] < figures["level_max_v"]
     else:
         assert figures["level_min_v"] < dctest.LEVEL_WINDOW[1] < figures["level_max_v"]
+
+
+# STEP CONTROL
+CASES = harness.ROOT / "tests" / "cases"
+
+
+class FakeCorner:
+    vdd = VDD
+
+
+def deck_text(setting):
+    return dctest.body(FakeCorner(), setting) + "\n.control\n" + dctest.control(setting) + "\n"
+
+
+def test_reference_is_the_landed_deck():
+    assert deck_text(dctest.REFERENCE) == (CASES / "dctest_reference_deck.sp").read_text()
+
+
+def test_current_deck_clocks_the_sequencer_by_events():
+    text = deck_text(dctest.CURRENT)
+    assert "Vclock" not in text and "tclk" not in text
+    assert f'input_file="{dctest.CLOCK_FILE}"' in text
+    assert "Aclock [dclk] tester_clock" in text
+    assert "set xtrtol=7\ntran 1e-09 1.15e-06 0 5e-09\n" in text
+    assert ".option klu" in text
+
+
+def test_sequencer_delay_stays_above_the_cap():
+    assert dctest.CURRENT.sequencer_delay > dctest.CURRENT.max_step
+    assert "sim_args=[\"test_sequencer.vvp\"] delay=6e-09" in deck_text(dctest.CURRENT)
+
+
+@pytest.mark.parametrize("text, expected", [(None, "CURRENT"), ("0", "CURRENT"), ("0.0", "CURRENT"),
+                                            ("1", "REFERENCE"), ("1.0", "REFERENCE")])
+def test_reference_parameter_picks_the_setting(text, expected):
+    environ = {} if text is None else {"SIGNOFF_REFERENCE": text}
+    assert dctest.step_control(environ) is getattr(dctest, expected)
+
+
+@pytest.mark.parametrize("text", ["2", "0.5", "yes", ""])
+def test_other_reference_values_fail(text):
+    with pytest.raises(harness.BenchError):
+        dctest.step_control({"SIGNOFF_REFERENCE": text})
+
+
+def test_clock_events_rise_at_each_half_period_and_fall_at_each_period():
+    lines = dctest.clock_events(1.15e-6).splitlines()
+    assert lines[:5] == ["0 0s", "1.000000e-08 1s", "2.000000e-08 0s", "3.000000e-08 1s", "4.000000e-08 0s"]
+    assert lines[-2:] == ["1.130000e-06 1s", "1.140000e-06 0s"]
+    assert len(lines) == 1 + 2 * 57
+
+
+# EDGES FROM COARSE SAMPLES
+def ramp(fine, name, time):
+    """A control of the fine record with each of its steps spread over 1 ns."""
+    values = fine[name]
+    level = np.full_like(time, values[0])
+    for index in np.nonzero(np.diff(values))[0] + 1:
+        level += (values[index] - values[index - 1]) * np.clip((time - fine["time"][index]) / 1e-9 + 0.5, 0, 1)
+    return level
+
+
+def ramped_record(step, shift):
+    """record() sampled every step, and at both ends of each ramp as ngspice's breakpoints put them."""
+    fine = record()
+    edges = np.unique(np.concatenate([fine["time"][1:][np.diff(fine[name]) != 0] for name in dctest.CONTROLS]))
+    time = np.unique(np.concatenate([np.arange(0, fine["time"][-1], step) + shift, edges - 0.5e-9, edges + 0.5e-9]))
+    time = time[time <= fine["time"][-1]]
+    table = {name: np.interp(time, fine["time"], fine[name]) for name in dctest.SIGNALS}
+    table.update({name: ramp(fine, name, time) for name in dctest.CONTROLS})
+    table["time"] = time
+    return table
+
+
+# With no shift a sample falls where the two phase bits cross between q1 and q2.
+@pytest.mark.parametrize("step, shift", [(5e-9, 0.0), (5e-9, 1.7e-9), (1e-9, 0.3e-9)])
+def test_hold_times_do_not_follow_the_sampling(step, shift):
+    states = dctest.held_states(ramped_record(step, shift), VDD)
+    assert [state[0] for state in states] == ["off", "q0", "q1", "q2", "q3"]
+    for _, start, end in states:
+        assert end - start == pytest.approx(HOLD, abs=0.02e-9)
+
+
+@pytest.mark.parametrize("early, late", [("phase0", "phase1"), ("phase1", "phase0")])
+def test_edge_time_takes_the_later_control_either_way(early, late):
+    table = {"time": np.array([0.0, 4e-9]), "hold": np.array([VDD, VDD]), "loen": np.array([VDD, VDD]),
+             early: np.array([0.0, 2 * VDD]),  # crosses VDD / 2 at 1 ns
+             late: np.array([1.25 * VDD, 0.25 * VDD])}  # at 3 ns
+    assert dctest.edge_time(table, 1, VDD) == pytest.approx(3e-9)

@@ -58,10 +58,27 @@ Both pins toggling in phase and a single-ended clock are not supported.
 CLKP must be high for 49 to 51% of each period, with CLKN its complement. At 49% or 51% the
 nominal circuit keeps 35 to 36 dBc of image rejection at tt and ss_cold, and at 48% or 52% it
 falls to 29 to 30 dBc (`make duty`, doc/clock_duty.md, chain on the extracted core). The band
-leaves room for the 30-sample mismatch budget. No duty corrector is built in. The lo_clock bench
-checks the stopped and restarted cases at every corner: no two phases above the switch turn-on at
-once, no phase crossing it from three clock periods after a stop until the next start, and the
-first full pulse after a start within 5 clock periods.
+leaves room for the 30-sample mismatch budget when the legs are matched (see Clock legs). No
+duty corrector is built in. The lo_clock bench checks the stopped and restarted cases at every
+corner: no two phases above the switch turn-on at once, no phase crossing it from three clock
+periods after a stop until the next start, and the first full pulse after a start within 5 clock
+periods.
+
+### Clock legs
+
+CLKN must switch with CLKP's complement. A delay of CLKN against it (the leg skew) moves the Q
+edges as a duty error does, and their image terms add, so the duty and the legs share what the
+30-sample mismatch budget leaves under 30 dBc of image rejection.
+
+| Duty of CLKP | Leg skew, either sign |
+|---|---|
+| 49.5 to 50.5% | at most 12 ps |
+| 49 to 51% | under 1 ps |
+
+The leg figures are estimates for ss_cold, the worse corner. They rest on one chain run at tt
+with 30 ps of skew (36.4 dBc, about what 1% of duty costs), scaled by 1.5 for ss_cold from the
+R26 probe of the LO cells. `make legs` records every chain row against the leg skew at tt and
+ss_cold (doc/clock_legs.md). No clock receiver is built in.
 
 ## Results
 

@@ -45,11 +45,25 @@ Xload270a switch_bias LO270 switch_bias 0 sky130_fd_pr__nfet_01v8 w=100 l=0.15 n
 Xload270b switch_bias LO270 switch_bias 0 sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 Cwire270 LO270 0 20f
 
+* STEP CONTROL
+* reference=1 runs the 2 ps cap of the side-by-side record. The 10 ps cap moves the gap at the
+* turn-on level by at most 0.14 deg and each pulse width by at most 0.09 deg (tt, ff_hot and the
+* crossed fs_hot_hv), while a 20 ps cap moved the width mismatch from 0.001% to 0.12% at tt.
+.param reference=0
+.csparam reference={reference}
+
 .control
 set num_threads=1
 save v(VDD) v(I) v(Q) v(LO0) v(LO90) v(LO180) v(LO270) i(Vsupply) v(switch_bias)
 + @m.xload0a.msky130_fd_pr__nfet_01v8[vth]
+if reference <> 0 and reference <> 1
+  echo "Error: reference must be 0 or 1"
+end
+if reference = 1
 tran 1p 41n 0 2p
+else
+tran 10p 41n 0 10p
+end
 
 let failed = 0
 let period = 2/1.4e9

@@ -98,6 +98,12 @@ Xload270a_b switch_bias LO270_B switch_bias 0 sky130_fd_pr__nfet_01v8 w=100 l=0.
 Xload270b_b switch_bias LO270_B switch_bias 0 sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 Cwire270_b LO270_B 0 20f
 
+* STEP CONTROL
+* reference=1 runs the 2 ps cap of the side-by-side record. The 20 ps cap moves the start figure
+* by at most 0.007 clock periods and the stop settling by at most 3 ps (tt, ss_cold, ff_hot).
+.param reference=0
+.csparam reference={reference}
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -105,7 +111,14 @@ option noinit
 save v(VDD) v(run_a) v(run_b) v(CLKP_A) v(CLKN_A) v(CLKP_B) v(CLKN_B)
 + v(LO0_A) v(LO90_A) v(LO180_A) v(LO270_A) v(LO0_B) v(LO90_B) v(LO180_B) v(LO270_B)
 + @m.xload0a_a.msky130_fd_pr__nfet_01v8[vth]
+if reference <> 0 and reference <> 1
+  echo "Error: reference must be 0 or 1"
+end
+if reference = 1
 tran 2p 60n 0 2p
+else
+tran 20p 60n 0 20p
+end
 
 * TURN-ON LEVEL
 * A switch turns on where its gate passes its source level plus its Vth. The load switches sit as

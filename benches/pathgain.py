@@ -5,6 +5,8 @@ each path's window. The window is read where it matters, at the RF node, rather 
 gate pulse widths.
 """
 
+import os
+
 import numpy as np
 
 from model import lo, qmod, spectrum
@@ -17,6 +19,28 @@ CLOCK_START = 3e-9
 WINDOW_START = 6e-9
 WINDOW_PERIODS = 8
 RUNS = (("ip", +1), ("ip", -1), ("qp", +1), ("qp", -1))
+
+# STEP CONTROL
+# The path gains still rise by about 2.6% across the window at ss_cold, so the window's place and
+# length belong to every figure, and only the step control is relaxed. An 8 ps cap on the KLU
+# solver keeps a sample's skew, gain mismatch and image rejection within 0.006 deg, 0.005 points
+# and 0.03 dB of the 4 ps cap on the sparse solver (reference), while a 10 ps cap moved them by
+# up to 0.021 deg, 0.027 points and 0.64 dB.
+STEP_CAP = "8p"
+REFERENCE_STEP_CAP = "4p"
+
+
+def reference_setting(environ=None):
+    """True when signoff asks for the reference step control (SIGNOFF_REFERENCE=1)."""
+    environ = os.environ if environ is None else environ
+    text = environ.get("SIGNOFF_REFERENCE", "0")
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise harness.BenchError(f"SIGNOFF_REFERENCE is not a number: {text!r}") from error
+    if value not in (0, 1):
+        raise harness.BenchError(f"SIGNOFF_REFERENCE must be 0 or 1, not {text!r}")
+    return value == 1
 
 
 def body(corner):
@@ -31,11 +55,13 @@ def body(corner):
     ])
 
 
-def control(corner):
+def control(corner, reference=False):
     """op and ac at the tone, then one short transient for each sign of a DC on each path."""
     stop = WINDOW_START + WINDOW_PERIODS / qmod.F_LO + 0.2e-9
+    cap = REFERENCE_STEP_CAP if reference else STEP_CAP
     lines = [
         "option noinit",
+        *([] if reference else ["option klu"]),
         "op",
         "let lo0_v = v(xdut.lo0)", "let lo90_v = v(xdut.lo90)",
         "let lo180_v = v(xdut.lo180)", "let lo270_v = v(xdut.lo270)",
@@ -59,7 +85,7 @@ def control(corner):
             "alter vacip dc = 0", "alter vacin dc = 0", "alter vacqp dc = 0", "alter vacqn dc = 0",
             f"alter vac{path} dc = {sign * STEP_DC / 2}",
             f"alter vac{other} dc = {-sign * STEP_DC / 2}",
-            f"tran 4p {stop} 0 4p",
+            f"tran {cap} {stop} 0 {cap}",
             f"wrdata rf{index}.txt v(xdut.rfp) v(xdut.rfn)",
         ]
         if index == 0:
@@ -114,8 +140,9 @@ def lo_widths(folder, vdd):
                                WINDOW_START + WINDOW_PERIODS / qmod.F_LO)
 
 
-def measure(corner):
-    text = harness.deck(corner, "Recqmod path gain and LO windows", body(corner), control(corner))
+def measure(corner, environ=None):
+    reference = reference_setting(environ)
+    text = harness.deck(corner, "Recqmod path gain and LO windows", body(corner), control(corner, reference))
     values = harness.run_ngspice(corner, "pathgain", text, OP_NAMES)
     lo.check_lo_off([values[name] for name in ("lo0_v", "lo90_v", "lo180_v", "lo270_v")])
     responses = path_response(corner.folder)

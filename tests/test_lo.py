@@ -194,3 +194,28 @@ def test_clock_bench_sees_two_phases_on_at_once():
     waves[2][both] = 1.8
     figures = lo_clock_post.copy_figures(time, run, waves, 1.1, 0.9)
     assert figures["overlap_ps"] == pytest.approx(300, abs=5)
+
+
+# PATH-GAIN STEP CONTROL
+def test_path_gain_runs_take_the_new_cap_by_default():
+    import pathgain
+    assert pathgain.reference_setting({}) is False
+    assert pathgain.reference_setting({"SIGNOFF_REFERENCE": "0"}) is False
+
+
+def test_path_gain_runs_take_the_reference_cap_when_asked():
+    import pathgain
+    assert pathgain.reference_setting({"SIGNOFF_REFERENCE": "1.0"}) is True
+    text = pathgain.control(None, reference=True)
+    assert "tran 4p " in text and "klu" not in text
+    text = pathgain.control(None, reference=False)
+    assert f"tran {pathgain.STEP_CAP} " in text and "option klu" in text
+    assert text.count("tran ") == len(pathgain.RUNS)
+
+
+@pytest.mark.parametrize("text", ["", "yes", "0.5", "2"])
+def test_path_gain_step_control_rejects_other_values(text):
+    import harness
+    import pathgain
+    with pytest.raises(harness.BenchError):
+        pathgain.reference_setting({"SIGNOFF_REFERENCE": text})

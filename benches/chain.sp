@@ -2,8 +2,18 @@ Recqmod chain transient, whole circuit on transistors
 .include spice/recqmod.spice
 
 * The baseband tone starts at ton, after the detector has settled with the baseband muted; the
-* FFT window starts 150 ns after ton (benches/chain_post.py keeps the windows).
+* FFT window starts 150 ns after ton and holds one baseband period (benches/chain_post.py keeps
+* the windows), and the run ends 3 ps after it. Neither can start earlier: at ss_cold VDET still
+* drifts 2.8 mV over a muted reading from 170 to 210 ns, and the tone's start leaves image
+* rejection at tt 0.3 dB short in a window that starts 140 ns after it.
 .param fclk=1.4e9 fbb={1.4e9/256} tclk=10n ton=250n abb={0.1*sqrt(2)/2}
+.param twin={ton + 150n} tend={twin + 1/fbb} tstop={tend + 3p}
+* reference=1 runs the 5 ps step cap that the side-by-side records compare against.
+.param reference=0
+.csparam reference={reference}
+.csparam twin={twin}
+.csparam tend={tend}
+.csparam tstop={tstop}
 * duty is CLKP's high time over the clock period; mute=1 holds the baseband at VCMBB throughout;
 * skew delays CLKN against CLKP's complement.
 .param duty=0.5 mute=0 skew=0
@@ -73,9 +83,22 @@ altermod xdut.xdin:diodeint rs=900
 altermod xdut.xdqp:diodeint rs=900
 altermod xdut.xdqn:diodeint rs=900
 altermod xdut.xbias.xdcm:diodeint rs=900
-tran 5p 582.86n 0 5p
-meas tran isupply avg i(vsupply) from=400n to=582.857n
-meas tran vsupply avg v(vsup) from=400n to=582.857n
+* STEP CONTROL
+* The step control sets the cost. A 20 ps cap with trtol = 20 and KLU keeps every figure within
+* the side-by-side record's tolerances of the 5 ps cap at tt and ss_hot. Image rejection comes
+* closest, 0.97 dB low at tt, and a 15 ps cap reads it lower still, so a change of step control
+* needs its own side-by-side run.
+if reference
+  tran 5p 582.86n 0 5p
+  meas tran isupply avg i(vsupply) from=400n to=582.857n
+  meas tran vsupply avg v(vsup) from=400n to=582.857n
+else
+  option klu
+  option trtol=20
+  tran 20p $&tstop 0 20p
+  meas tran isupply avg i(vsupply) from=$&twin to=$&tend
+  meas tran vsupply avg v(vsup) from=$&twin to=$&tend
+end
 let power_mw = -isupply * vsupply * 1000
 echo "power_mw = $&power_mw"
 wrdata rfout.txt v(rfout)

@@ -64,9 +64,17 @@ def path_figures(folder):
     return spectrum.path_ratios(path[:, 0], path[:, 1:].T, WINDOW_START)
 
 
+def check_run_end(time):
+    """The deck and these windows must agree on the schedule, so the run must end just after RUN_END."""
+    if not RUN_END - 1e-12 <= time[-1] <= RUN_END + 1e-9:
+        raise spectrum.WaveformError(f"the run ends at {time[-1] * 1e9:.3f} ns, the windows end at "
+                                     f"{RUN_END * 1e9:.3f} ns")
+
+
 def figures(folder, vdd, muted=False):
     """All figures; with the baseband muted, the tone and path figures have no tone to read."""
     result = {}
+    check_run_end(spectrum.read_wrdata(folder / "vdet.txt")[:, 0])
     if not muted:
         rfout = spectrum.read_wrdata(folder / "rfout.txt")
         tones = spectrum.tone_amplitudes(rfout[:, 0], rfout[:, 1], WINDOW_START)

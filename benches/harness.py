@@ -2,7 +2,9 @@
 
 import os
 import re
+import resource
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -104,11 +106,15 @@ class Run:
 
     def finish(self, names):
         """Wait for the run and return the named values it printed."""
+        before = children_cpu_s()
         try:
             code = self.process.wait(timeout=self.timeout)
         except subprocess.TimeoutExpired as error:
             self.stop()
             raise BenchError(f"{self.name}: ngspice did not finish in {self.timeout} s") from error
+        # Only this wait reaps a child, so the children's CPU grows by this run's alone.
+        self.cpu_s = children_cpu_s() - before
+        print(f"{self.name}: ngspice took {self.cpu_s:.1f} CPU-s", file=sys.stderr)
         output = self.stdout.read_text()
         self.log.write_text(output)
         self.stdout.unlink()
@@ -116,6 +122,11 @@ class Run:
             raise BenchError(f"{self.name}: ngspice exit {code}, see {self.log}")
         check_output(self.name, output, self.log)
         return read_values(output, names)
+
+
+def children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def check_output(name, output, log):
@@ -227,10 +238,22 @@ def loads():
 # tank ratios at the wanted tone, the drain common-mode impedance, the follower's DC transfer
 # with its sink Vds, and the transconductor's drain currents and cascode sources against a
 # differential gate voltage, at the cascode gate's own level and 20 mV either side.
-FOLLOWER_SPAN = 0.35
-FOLLOWER_STEP = 0.002
-GATE_SPAN = 0.8
-GATE_STEP = 0.004
+class Sweeps:
+    """Span and step of the follower's and the transconductor's DC sweeps, in volts."""
+
+    def __init__(self, follower_span, follower_step, gate_span, gate_step):
+        self.follower_span = follower_span
+        self.follower_step = follower_step
+        self.gate_span = gate_span
+        self.gate_step = gate_step
+
+
+# The LTE record looks the whole curves up. Each DC point of the whole circuit costs about 60
+# Newton iterations in signoff's compatibility mode, so the model's own fits, which reach about
+# 0.2 V on the RF node and 0.13 V a side at the followers, take a narrower and coarser set on
+# the same grid.
+FULL_SWEEPS = Sweeps(0.35, 0.002, 0.8, 0.004)
+FIT_SWEEPS = Sweeps(0.18, 0.006, 0.3, 0.012)
 CASCODE_SHIFT = 0.02
 LOW_FREQUENCY = 1e3
 SINK = "XSIP"
@@ -294,7 +317,7 @@ def tables_body():
     ])
 
 
-def tables_control():
+def tables_control(sweeps=FULL_SWEEPS):
     def echo(names):
         return [f'echo "{name} = $&{name}"' for name in names]
 
@@ -342,13 +365,13 @@ def tables_control():
         "alter icmp ac = 0",
         "alter icmn ac = 0",
 
-        f"dc vacip {-FOLLOWER_SPAN} {FOLLOWER_SPAN} {FOLLOWER_STEP}",
+        f"dc vacip {-sweeps.follower_span} {sweeps.follower_span} {sweeps.follower_step}",
         "let fol_out = v(xdut.oip)",
         "let fol_sink = v(xdut.oip) - v(xdut.xfollow.tip)",
         "wrdata follower.txt fol_out fol_sink",
         "alter rforcep = 1e-3",
         "alter rforcen = 1e-3",
-        f"dc vgmdiff {-GATE_SPAN} {GATE_SPAN} {GATE_STEP}",
+        f"dc vgmdiff {-sweeps.gate_span} {sweeps.gate_span} {sweeps.gate_step}",
         "let drain_p = -i(l.xdut.xtank.lp)",
         "let drain_n = i(l.xdut.xtank.ln)",
         "let source_p = v(xdut.xgm.dp)",
@@ -357,15 +380,15 @@ def tables_control():
         "wrdata gm.txt drain_p drain_n source_p source_n gate_p",
         "alter rcasforce = 1e-3",
         "alter vcasforce dc = $vcas_high",
-        *shifted_sweep("high"),
+        *shifted_sweep("high", sweeps),
         "alter vcasforce dc = $vcas_low",
-        *shifted_sweep("low"),
+        *shifted_sweep("low", sweeps),
     ])
 
 
-def shifted_sweep(level):
+def shifted_sweep(level, sweeps):
     return [
-        f"dc vgmdiff {-GATE_SPAN} {GATE_SPAN} {GATE_STEP}",
+        f"dc vgmdiff {-sweeps.gate_span} {sweeps.gate_span} {sweeps.gate_step}",
         "let drain_p = -i(l.xdut.xtank.lp)",
         "let drain_n = i(l.xdut.xtank.ln)",
         "let source_p = v(xdut.xgm.dp)",
@@ -380,25 +403,30 @@ def check_sweep(axis, span, step, name):
         raise BenchError(f"{name} sweep holds {len(axis)} points from {axis[0]} to {axis[-1]}")
 
 
-def measure_blocks(corner):
+def measure_blocks(corner, sweeps=FULL_SWEEPS):
     """Operating point, ratios and impedances, the follower table and the three gate sweeps."""
-    text = deck(corner, "Recqmod block tables, LO0 held", tables_body(), tables_control())
+    text = deck(corner, "Recqmod block tables, LO0 held", tables_body(), tables_control(sweeps))
     values = run_ngspice(corner, "block_tables", text, OP_NAMES + AC_NAMES + CM_NAMES)
-    if values["lo0_v"] < 0.9 * corner.vdd or values["lo90_v"] > 0.05:
+    return read_blocks(corner.folder, values, corner.vdd, sweeps)
+
+
+def read_blocks(folder, values, vdd, sweeps=FULL_SWEEPS):
+    """The block tables from the values that block_tables printed and the sweeps it wrote."""
+    if values["lo0_v"] < 0.9 * vdd or values["lo90_v"] > 0.05:
         raise BenchError(f"LO0 is not held alone: lo0 {values['lo0_v']}, lo90 {values['lo90_v']}")
 
-    follower = spectrum.read_wrdata(corner.folder / "follower.txt", columns=3)
-    check_sweep(follower[:, 0], FOLLOWER_SPAN, FOLLOWER_STEP, "follower")
-    gm = spectrum.read_wrdata(corner.folder / "gm.txt", columns=6)
-    check_sweep(gm[:, 0], GATE_SPAN, GATE_STEP, "transconductor")
+    follower = spectrum.read_wrdata(folder / "follower.txt", columns=3)
+    check_sweep(follower[:, 0], sweeps.follower_span, sweeps.follower_step, "follower")
+    gm = spectrum.read_wrdata(folder / "gm.txt", columns=6)
+    check_sweep(gm[:, 0], sweeps.gate_span, sweeps.gate_step, "transconductor")
     forced = gm[:, 5] - gm[:, 0] / 2
     if np.abs(forced).max() > 1e-3:
         raise BenchError(f"gate forcing missed by {1e3 * np.abs(forced).max():.3f} mV")
 
     shifted = []
     for name in ("gm_high", "gm_low"):
-        table = spectrum.read_wrdata(corner.folder / f"{name}.txt", columns=5)
-        check_sweep(table[:, 0], GATE_SPAN, GATE_STEP, name)
+        table = spectrum.read_wrdata(folder / f"{name}.txt", columns=5)
+        check_sweep(table[:, 0], sweeps.gate_span, sweeps.gate_step, name)
         shifted.append(table)
 
     return {

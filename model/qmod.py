@@ -63,18 +63,38 @@ def lo_leakage_dbc(offset_i, offset_q, amplitude):
 
 # COUNTER-IM3
 def counter_im3_dbc(g1, g3, rf_amplitude, follower_hd3=0.0, third_ratio=1 / 3):
-    """Third order of the transconductor on the wanted tone and the LO third-harmonic image.
+    """Third order of the transconductor on the wanted tone and the LO third-harmonic image, with
+    the path's HD3 on the same counter sideband.
 
-    i = g1 v + g3 v^3 with v = A cos(w1 t) + (A/3) cos(w3 t) gives (3/4) g3 A^2 (A/3) at 2 w1 - w3.
-    Follower HD3 lands on the same counter sideband, so the two add in amplitude at worst.
-    g3 may be complex, with the common-mode remix added (remix_g3).
+    i = g1 v + g3 v^3 with v = A cos(w1 t) + B cos(w3 t + phi) gives (3/4) g3 A^2 B e^(j phi) at
+    w3 - 2 w1, against g1 A for the wanted tone. third_ratio is B e^(j phi) / A (1/3 for ideal
+    quarter pulses), where phi is the image's phase less three times the wanted tone's
+    (third_image_ratio). g3 may be complex, with the common-mode remix added (remix_g3).
+    follower_hd3 is the path's HD3 as a signed or complex ratio to its fundamental
+    (third_harmonic_ratio), so the two terms add with their phases and may partly cancel. Both
+    are taken at the baseband phase of a DC run, and any other baseband phase turns both by four
+    times as much, so their sum holds.
     """
     a = rf_amplitude
-    product = 0.75 * abs(g3) * a * a * abs(third_ratio * a)
-    ratio = product / (abs(g1) * a) + abs(follower_hd3)
+    transconductor = 0.75 * (g3 / g1) * a * a * third_ratio
+    ratio = abs(transconductor + follower_hd3)
     if ratio == 0:
         return -math.inf
     return 20 * math.log10(ratio)
+
+
+def third_image_ratio(fundamental, third):
+    """The LO third-harmonic image against the wanted tone, as third_ratio of counter_im3_dbc.
+
+    fundamental and third are the RF node's tones at f_LO and 3 f_LO per volt of baseband DC,
+    both referred to the same time zero. A delay of the LO turns the third harmonic three times
+    as far as the fundamental. The counter product holds the image once and the wanted tone's
+    conjugate twice, against the wanted tone once, so third * conj(fundamental) / fundamental^2
+    is free of the delay.
+    """
+    if fundamental == 0:
+        raise ValueError("no fundamental")
+    return third * np.conj(fundamental) / fundamental ** 2
 
 
 def _parity_fit(x, y, span, powers, kind):

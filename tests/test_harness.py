@@ -125,3 +125,54 @@ def test_path_errors_swapped_paths_invert_the_ratio():
 def test_corner_without_signoff_environment_fails():
     with pytest.raises(harness.BenchError):
         harness.Corner({})
+
+
+# BLOCK TABLE SWEEPS
+def write_sweeps(folder, sweeps):
+    side = np.arange(-sweeps.follower_span, sweeps.follower_span + sweeps.follower_step / 2, sweeps.follower_step)
+    np.savetxt(folder / "follower.txt", np.column_stack([side, 0.35 + 0.98 * side, 0.3 + 0 * side]))
+    gate = np.arange(-sweeps.gate_span, sweeps.gate_span + sweeps.gate_step / 2, sweeps.gate_step)
+    current = 3e-3 + 0.05 * gate / 2
+    table = [gate, current, 6e-3 - current, 0.4 + 0 * gate, 0.4 + 0 * gate]
+    np.savetxt(folder / "gm.txt", np.column_stack(table + [gate / 2]))
+    for level in ("high", "low"):
+        np.savetxt(folder / f"gm_{level}.txt", np.column_stack(table))
+
+
+BLOCK_VALUES = {name: 0.0 for name in harness.OP_NAMES + harness.AC_NAMES + harness.CM_NAMES}
+BLOCK_VALUES.update({"lo0_v": 1.8, "gate_re": 0.92})
+
+
+def test_fit_sweeps_read_back_on_their_own_grid(tmp_path):
+    write_sweeps(tmp_path, harness.FIT_SWEEPS)
+    tables = harness.read_blocks(tmp_path, BLOCK_VALUES, 1.8, harness.FIT_SWEEPS)
+    assert len(tables["gm_vd"]) == 51 and len(tables["follower_in"]) == 61
+    assert tables["gate"] == pytest.approx(0.92)
+
+    # a table read against the other set's grid fails
+    with pytest.raises(harness.BenchError):
+        harness.read_blocks(tmp_path, BLOCK_VALUES, 1.8, harness.FULL_SWEEPS)
+
+
+def test_fit_sweeps_sit_on_the_full_grid():
+    full, fit = harness.FULL_SWEEPS, harness.FIT_SWEEPS
+    for span, step, full_span, full_step in ((fit.gate_span, fit.gate_step, full.gate_span, full.gate_step),
+                                            (fit.follower_span, fit.follower_step, full.follower_span,
+                                             full.follower_step)):
+        assert (full_span - span) / full_step == pytest.approx(round((full_span - span) / full_step))
+        assert step / full_step == pytest.approx(round(step / full_step))
+    control = harness.tables_control(harness.FIT_SWEEPS)
+    assert control.count("dc vgmdiff -0.3 0.3 0.012") == 3
+    assert "dc vacip -0.18 0.18 0.006" in control
+
+
+# CHAIN RECORD
+def test_chain_record_must_end_with_the_windows(tmp_path):
+    import chain_post
+
+    time = np.linspace(0, chain_post.RUN_END + 3e-12, 2000)
+    chain_post.check_run_end(time)
+    with pytest.raises(lo.WaveformError):
+        chain_post.check_run_end(time[time < chain_post.RUN_END - 1e-9])
+    with pytest.raises(lo.WaveformError):
+        chain_post.check_run_end(np.linspace(0, chain_post.RUN_END + 100e-9, 2000))

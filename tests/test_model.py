@@ -57,6 +57,35 @@ def test_counter_im3_third_order():
     assert qmod.counter_im3_dbc(0.05, 0.0, 0.1, follower_hd3=0.01) == pytest.approx(-40.0)
 
 
+def test_counter_im3_adds_the_path_at_its_phase():
+    # the transconductor's term is (3/4)(-4)(0.1^2)(1/3) = -0.01; a path HD3 of the other sign
+    # takes half of it away, one of the same sign adds half again
+    assert qmod.counter_im3_dbc(0.05, -0.2, 0.1, follower_hd3=0.005) == pytest.approx(-46.02, abs=0.01)
+    assert qmod.counter_im3_dbc(0.05, -0.2, 0.1, follower_hd3=-0.005) == pytest.approx(-36.48, abs=0.01)
+    # in quadrature the two add as powers: |-0.01 + 0.005j| = 0.01118
+    assert qmod.counter_im3_dbc(0.05, -0.2, 0.1, follower_hd3=0.005j) == pytest.approx(-39.03, abs=0.01)
+
+
+def test_counter_im3_turns_with_the_image():
+    # the image 90 deg late turns the transconductor's term to -0.01j
+    turned = 1j / 3
+    assert qmod.counter_im3_dbc(0.05, -0.2, 0.1, follower_hd3=-0.01j, third_ratio=turned) == \
+        pytest.approx(-33.98, abs=0.01)
+    assert qmod.counter_im3_dbc(0.05, -0.2, 0.1, follower_hd3=0.01j, third_ratio=turned) < -200
+    # a complex g3 turns it the same way
+    assert qmod.counter_im3_dbc(0.05, -0.2j, 0.1, follower_hd3=-0.01j) == pytest.approx(-33.98, abs=0.01)
+
+
+def test_third_image_ratio_holds_the_shape_not_the_delay():
+    assert qmod.third_image_ratio(2.0, 0.6) == pytest.approx(0.3)
+    late = np.exp(-1j * np.radians(15))
+    ratio = qmod.third_image_ratio(2.0 * late, 0.6 * np.exp(1j * np.radians(20)) * late ** 3)
+    assert abs(ratio) == pytest.approx(0.3)
+    assert np.degrees(np.angle(ratio)) == pytest.approx(20)
+    with pytest.raises(ValueError):
+        qmod.third_image_ratio(0.0, 0.6)
+
+
 def test_baseband_noise_budget_line():
     density = qmod.thermal_density(7e3, 27) * qmod.rc_filter_gain(31e6, 3e3, 500, 6.9e-12) ** 2
     amplitude = qmod.SOURCE_PEAK_DIFF * qmod.rc_filter_gain(qmod.F_BB, 3e3, 500, 6.9e-12)
@@ -238,31 +267,70 @@ def test_even_fit_known_answer():
 
 
 # PATH CURVES AND THE CHAIN DECK
-def write_curves(folder, c1, c3, quadrature=0.0):
+def write_curves(folder, c1, c3, quadrature=0.0, third=0.3, third_deg=20.0, c3_q=None, delay=0.0):
+    """RF-node records of the path curves: LO feed, c1 x + c3 x^3 at f_LO and a third harmonic.
+
+    The fundamental leads time zero by 0.4 rad (less the delay), and the third harmonic sits
+    third_deg from three times the fundamental's phase.
+    """
     import model_bench
     import pathgain
 
-    time = np.linspace(0, pathgain.WINDOW_START + 9 / qmod.F_LO, 8000)
-    carrier = np.cos(2 * np.pi * qmod.F_LO * time + 0.4)
-    shifted = np.sin(2 * np.pi * qmod.F_LO * time + 0.4)
-    for path in ("ip", "qp"):
+    time = np.linspace(0, pathgain.WINDOW_START + 9 / qmod.F_LO, 12000)
+    phase = 2 * np.pi * qmod.F_LO * (time - delay) + 0.4
+    carrier = np.cos(phase)
+    shifted = np.sin(phase)
+    harmonic = np.cos(3 * phase + np.radians(third_deg))
+    for path, cubic in (("ip", c3), ("qp", c3 if c3_q is None else c3_q)):
         for index, level in enumerate(model_bench.curve_levels()):
-            tone = c1 * level + c3 * level ** 3
+            tone = c1 * level + cubic * level ** 3
             wave = 1e-3 * carrier + tone * carrier + quadrature * level ** 3 * shifted
+            wave += third * c1 * level * harmonic
             np.savetxt(folder / f"curve_{path}{index}.txt", np.column_stack([time, 0.4 + wave / 2, 0.4 - wave / 2]))
 
 
 def test_path_hd3_known_answer(tmp_path):
     import model_bench
 
-    # c3/c1 = -2 at 0.12 V is (1/4)(2)(0.0144) = 0.0072, -42.85 dBc, whatever the LO feed
+    # c3/c1 = -2 at 0.12 V is (1/4)(-2)(0.0144) = -0.0072, -42.85 dBc at 180 deg, whatever the feed
     write_curves(tmp_path, 0.75, -1.5)
-    hd3 = model_bench.path_hd3(tmp_path, 0.12)
+    hd3 = model_bench.path_curves(tmp_path, 0.12)["hd3"]
     assert 20 * math.log10(abs(hd3)) == pytest.approx(-42.85, abs=0.01)
+    assert abs(np.degrees(np.angle(hd3))) == pytest.approx(180, abs=0.2)
 
-    # the same c3 in quadrature gives the same size
+    # the same c3 lagging the fundamental by 90 deg gives the same size at -90 deg
     write_curves(tmp_path, 0.75, 0.0, quadrature=1.5)
-    assert 20 * math.log10(abs(model_bench.path_hd3(tmp_path, 0.12))) == pytest.approx(-42.85, abs=0.01)
+    hd3 = model_bench.path_curves(tmp_path, 0.12)["hd3"]
+    assert 20 * math.log10(abs(hd3)) == pytest.approx(-42.85, abs=0.01)
+    assert np.degrees(np.angle(hd3)) == pytest.approx(-90, abs=0.2)
+
+
+def test_path_hd3_is_the_mean_of_both_paths_in_either_order(tmp_path):
+    import model_bench
+
+    write_curves(tmp_path, 0.75, -1.5, c3_q=-0.5)
+    first = model_bench.path_curves(tmp_path, 0.12)
+    write_curves(tmp_path, 0.75, -0.5, c3_q=-1.5)
+    second = model_bench.path_curves(tmp_path, 0.12)
+    for result in (first, second):
+        assert result["hd3"].real == pytest.approx(-0.0048, rel=1e-3)
+        assert abs(result["hd3"].imag) < 1e-6
+    assert first["hd3_paths"][0].real == pytest.approx(-0.0072, rel=1e-3)
+    assert second["hd3_paths"][0].real == pytest.approx(-0.0024, rel=1e-3)
+
+
+def test_path_third_image_ratio_known_answer(tmp_path):
+    import model_bench
+
+    write_curves(tmp_path, 0.75, -1.5, third=0.3, third_deg=20)
+    ratio = model_bench.path_curves(tmp_path, 0.12)["third_ratio"]
+    assert abs(ratio) == pytest.approx(0.3, rel=1e-3)
+    assert np.degrees(np.angle(ratio)) == pytest.approx(20, abs=0.1)
+
+    # a late LO turns the third harmonic three times as far, which the ratio takes out
+    write_curves(tmp_path, 0.75, -1.5, third=0.3, third_deg=-35, delay=80e-12)
+    ratio = model_bench.path_curves(tmp_path, 0.12)["third_ratio"]
+    assert np.degrees(np.angle(ratio)) == pytest.approx(-35, abs=0.1)
 
 
 def test_path_hd3_refuses_a_missing_run(tmp_path):
@@ -271,16 +339,34 @@ def test_path_hd3_refuses_a_missing_run(tmp_path):
     write_curves(tmp_path, 0.75, -1.5)
     (tmp_path / "curve_qp3.txt").unlink()
     with pytest.raises(Exception):
-        model_bench.path_hd3(tmp_path, 0.12)
+        model_bench.path_curves(tmp_path, 0.12)
 
 
 def test_model_counter_im3_takes_the_path_hd3_in_place_of_the_follower():
     import model_bench
 
     tables = sweep_tables(0.05, 0.0, follower_c3=-0.4)
-    result = model_bench.counter_im3(tables, 0.1, 0.12, path_hd3=1e-3 + 0j)
+    result = model_bench.counter_im3(tables, 0.1, 0.12, {"hd3": 1e-3 + 0j, "third_ratio": 1 / 3})
     assert result["cim3_dbc"] == pytest.approx(-60.0, abs=0.01)
     assert result["static_dbc"] == pytest.approx(-68.70, abs=0.02)
+
+
+def test_model_counter_im3_adds_the_path_at_its_phase():
+    import model_bench
+
+    # g3/g1 = -4 at 0.1 V on quarter pulses is -0.01; a path HD3 of +0.004 leaves 0.006 (-44.44
+    # dBc), -0.004 makes 0.014 (-37.08 dBc), and the bound takes 0.014 for either sign
+    tables = sweep_tables(0.05, -0.2)
+    against = model_bench.counter_im3(tables, 0.1, 0.12, {"hd3": 0.004 + 0j, "third_ratio": 1 / 3})
+    along = model_bench.counter_im3(tables, 0.1, 0.12, {"hd3": -0.004 + 0j, "third_ratio": 1 / 3})
+    assert against["cim3_dbc"] == pytest.approx(-44.44, abs=0.01)
+    assert along["cim3_dbc"] == pytest.approx(-37.08, abs=0.01)
+    assert against["bound_dbc"] == pytest.approx(-37.08, abs=0.01)
+    assert along["bound_dbc"] == pytest.approx(-37.08, abs=0.01)
+
+    # the image turned by 90 deg turns the transconductor's term with it
+    turned = model_bench.counter_im3(tables, 0.1, 0.12, {"hd3": 0.01j, "third_ratio": 1j / 3})
+    assert turned["cim3_dbc"] == -math.inf or turned["cim3_dbc"] < -150
 
 
 def test_chain_deck_keeps_added_lines(tmp_path, monkeypatch):
@@ -291,7 +377,7 @@ def test_chain_deck_keeps_added_lines(tmp_path, monkeypatch):
     (root / "benches").mkdir(parents=True)
     (root / "benches" / "chain.sp").write_text(
         "Chain title\n.include spice/recqmod.spice\n.param duty=0.5\n.save v(vdet)\n"
-        ".control\nmeas tran lo_edge when v(lo0)=0.9 rise=1\necho \"lo_edge = $&lo_edge\"\n.endc\n.end\n")
+        ".control\nmeas tran lo_edge when v(lo0)=0.9 rise=1\necho \"lo_edge = $&lo_edge\"\n.endc\n.end\n\n")
     monkeypatch.setattr(harness, "ROOT", root)
 
     class Corner:
@@ -306,9 +392,39 @@ def test_chain_deck_keeps_added_lines(tmp_path, monkeypatch):
     assert "meas tran lo_edge when v(lo0)=0.9 rise=1" in lines
     assert ".include spice/recqmod.spice" not in lines
 
+    # the schedule goes last, ahead of the one .end
+    assert lines[-2:] == [f".param ton={model_bench.REFERENCE_TONE_START} twin={model_bench.REFERENCE_WINDOW_START}",
+                          ".end"]
+    assert model_bench.chain_deck(Corner(), reference=True).splitlines()[-2:] == [".param reference=1", ".end"]
+    assert lines.count(".end") == 1
+
     (root / "benches" / "chain.sp").write_text("Chain title\n.include other.spice\n.end\n")
     with pytest.raises(harness.BenchError):
         model_bench.chain_deck(Corner())
+    (root / "benches" / "chain.sp").write_text("Chain title\n.include spice/recqmod.spice\n.param duty=0.5\n")
+    with pytest.raises(harness.BenchError):
+        model_bench.chain_deck(Corner())
+
+
+def test_reference_setting_reads_zero_or_one():
+    import harness
+    import model_bench
+
+    assert model_bench.reference_setting({}) is False
+    assert model_bench.reference_setting({"SIGNOFF_REFERENCE": "0.0"}) is False
+    assert model_bench.reference_setting({"SIGNOFF_REFERENCE": "1.0"}) is True
+    for text in ("2", "yes", ""):
+        with pytest.raises(harness.BenchError):
+            model_bench.reference_setting({"SIGNOFF_REFERENCE": text})
+
+
+def test_block_transients_take_the_step_control_of_the_setting():
+    import model_bench
+
+    reference = model_bench.path_curve_control(reference=True)
+    new = model_bench.path_curve_control(reference=False)
+    assert reference.count(" 0 4p") == 13 and "option klu" not in reference
+    assert new.count(" 0 20p") == 13 and "option klu" in new and "option trtol=20" in new
 
 
 def test_chain_figures_take_the_last_baseband_period(tmp_path):

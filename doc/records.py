@@ -3,6 +3,7 @@
     python3 doc/records.py mismatch build/mismatch_long/spec/values.csv
     python3 doc/records.py lte RUN/spec/lte/tt/command.log RUN/spec/lte/ff_hot/command.log
     python3 doc/records.py duty build/duty/spec/values.csv
+    python3 doc/records.py legs build/legs/spec/values.csv
     python3 doc/records.py accuracy build/accuracy/spec build/accuracy_mismatch/spec
 """
 
@@ -178,12 +179,12 @@ def legs_table(path, first="image_rejection"):
 # STEP CONTROL ACCURACY
 # Each bench runs once with reference=1 (the step control and length before the
 # verification budget) and once with reference=0 (the ones that CI uses). A
-# figure named here must move by no more than its tolerance.
+# figure named here must move by no more than its tolerance. The model's counter-IM3 changed its
+# equations with the step control (terms added by phase), so it is printed without one.
 TOLERANCES = {
     "chain": {"irr_dbc": 1.0, "wanted_dbm": 0.05, "cim3_dbc": 1.5, "det_step_mv": 2.0,
               "lo_gap_on_deg": 1.0, "power_mw": 0.1},
-    "model": {"chain_wanted_dbm": 0.05, "model_wanted_dbm": 0.05, "chain_cim3_dbc": 1.5,
-              "model_cim3_dbc": 1.5},
+    "model": {"chain_wanted_dbm": 0.05, "model_wanted_dbm": 0.05, "chain_cim3_dbc": 1.5},
     "mismatch": {"skew_deg": 0.02, "gain_mismatch_pct": 0.02, "irr_dbc": 0.3},
 }
 RUN_FOLDER = re.compile(r"(?P<corner>[a-z_]+?)_reference_(?P<reference>[01])\.0(?:_sample_(?P<sample>\d+))?")
@@ -279,7 +280,8 @@ def main(argv):
             raise SystemExit(f"outside their tolerance: {'; '.join(outside)}")
     else:
         raise SystemExit("usage: records.py mismatch VALUES.csv | records.py lte COMMAND.log ... | "
-                         "records.py duty VALUES.csv | records.py accuracy SPEC_FOLDER ...")
+                         "records.py duty VALUES.csv | records.py legs VALUES.csv | "
+                         "records.py accuracy SPEC_FOLDER ...")
 
 
 if __name__ == "__main__":

@@ -112,3 +112,15 @@ which puts the first-cut design at -147.7 dBc/Hz.
 - **VGM overshoot was VCMBB's step.** With one switch pair on, VCMBB's 20 mV move at the IREF step reached VGM through the coupling capacitors, and the row read 92 to 145% of VGM's own 1 to 2 mV step. The bench holds the RF nodes, and VGM reads 0% at all 20 corners.
 - **CI over 30 minutes.** The configurations ran one after another, and the weak-follower fault alone takes about 5 minutes of four cores, because signoff extracts the defective layout unfolded. The configurations run side by side, and the DC test with its two layout faults has a configuration of its own.
 - **The flow under a parallel make.** With the configurations run from a make with -k, -j and -O, the flow bench's call of the OpenROAD flow's own make inherited those flags through MAKEFLAGS and stopped after the floorplan ("Target 'finish' not remade because of errors"), and under the load of five configurations at once the chain and model benches ran past signoff's 30-minute time-out. The flow script and the sign-off target now clear the make flags, the configurations run in two lanes (recqmod on six cores, the rest on two), and the chain and model benches have a 60-minute ceiling.
+
+## Sign-off within its budget
+
+- **A shorter chain did not hold.** At the 20 ps cap the muted reading could not start earlier: at ss_cold VDET still drifts 2.8 mV over a reading from 170 to 210 ns, against the 2 mV row, and a window 140 ns after the tone left image rejection at tt 0.3 dB short of the 5 ps run. The chain keeps its 582.86 ns and its windows, and the saving comes from the step control alone.
+- **Image rejection at the edge of its tolerance.** The 20 ps cap with trtol 20 reads image rejection 0.97 dB under the 5 ps cap at tt, and a 15 ps cap reads lower still (67.41 against 69.05 dBc), so a finer cap is not always closer. Every change of the chain's step control needs its own side-by-side run.
+- **Slow DC sweeps in the compatibility mode.** signoff runs decks with ngbehavior set to hsa, and there a whole-circuit DC sweep point took about 60 Newton iterations against about 3 in ngspice's own mode (a 101-point sweep, 19.5 s against 0.95 s). The model bench now sweeps the transconductor and the follower on narrower, coarser grids (214 points against 1554); on the landed data the fitted terms move by 0.04 dB at most.
+- **Short model reference not settled.** A whole-circuit reference with its window 160 ns after the start read the LO bin at -50.8 dBc and counter-IM3 3.8 dB off the chain at ss_hot, and one started from the operating point was no better. The model's reference starts the tone at 10 ns and its window at 300 ns (482.86 ns), and it no longer prints LO leakage, which it reads about 9 dB off.
+- **Path-gain runs at a coarser cap.** A 10 ps cap moved a mismatch sample's gain mismatch by 0.027 percentage points and its image rejection by 0.64 dB, a 4-period window moved the image rejection by 5.6 dB, and device bypass by 3 dB. The path gains still rise by about 2.6% across the 8-period window at ss_cold, so the window's place and length stay, and the runs take an 8 ps cap on KLU.
+- **XSPICE cuts trtol.** ngspice sets trtol to 1 whenever a circuit holds XSPICE devices, and each edge of the DC test's analog tester clock cost about nine timepoints. The tester clock now reaches the sequencer as d_source events, xtrtol is set to 7, and the cap is 5 ns.
+- **Time reversal in d_cosim.** With a cap above 1 ns and d_cosim's default 1 ns output delay, a retried step could end before a clock edge that Icarus had already taken ("time reversal in Icarus Shim VPI"). The sequencer's output delay is 6 ns, above the cap, and a test holds that order.
+- **Zero-length states.** Read at the sampled points, a sample taken where the two phase bits cross named a state of no length, a latent false failure that the coarser step made likely. State boundaries are interpolated at the control levels' mid-level crossing, and states under 1 ns are ignored.
+- **Model counter-IM3 by phase.** Adding the transconductor term and the path HD3 as phasors, with the LO third-harmonic image measured from the path curves (0.266 at 27.7 deg at tt), moved the model's agreement to 4.9, 3.9, 1.2 and 5.9 dB at tt, ss_hot, ss_cold and ff_hot, against 1.8, 3.1, 0.8 and 2.9 dB for the worst-phase sum. The terms themselves are off: the chain's transconductor product (RFOUT's counter-to-wanted ratio less the RF node's) reads -57.2 dBc at tt, while the model's transconductor term reads -66.8 dBc, and its path term -68.6 dBc against the chain's -85.3 dBc at the RF node. The row stays in signoff/pending.

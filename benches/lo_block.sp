@@ -46,9 +46,9 @@ Xload270b switch_bias LO270 switch_bias 0 sky130_fd_pr__nfet_01v8 w=100 l=0.15 n
 Cwire270 LO270 0 20f
 
 * STEP CONTROL
-* reference=1 runs the 2 ps cap of the side-by-side record. The 10 ps cap moves the gap at the
-* turn-on level by at most 0.14 deg and each pulse width by at most 0.09 deg (tt, ff_hot and the
-* crossed fs_hot_hv), while a 20 ps cap moved the width mismatch from 0.001% to 0.12% at tt.
+* reference=1 runs the 2 ps cap of the side-by-side record. The 5 ps cap moves the gap at the
+* turn-on level by at most 0.06 deg over the locked and crossed corners, while a 10 ps cap moved it
+* by 1.40 deg at ff_cold_hv and a 20 ps cap moved the width mismatch from 0.001% to 0.12% at tt.
 .param reference=0
 .csparam reference={reference}
 
@@ -62,7 +62,7 @@ end
 if reference = 1
 tran 1p 41n 0 2p
 else
-tran 10p 41n 0 10p
+tran 5p 41n 0 5p
 end
 
 let failed = 0

@@ -395,3 +395,66 @@ that builds it, and no run covers them yet.
      - Changes a locked row's figure
      - VDET through pass gates driven by BAND, or one shared load and smoothing network.
      - The mid band's stage: detector_step and detector_step_block with the mid band attached
+
+Review of the repairs
+---------------------
+
+The landed repairs were read again and run on a clean clone, with probes of the clock inputs and
+of the chain's simulation cost. Rows R26 to R30 keep what was found and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - The divider clocks its master from CLKP and its slave from CLKN, so a delay of CLKN against
+       CLKP's complement is an I/Q skew. With 30 ps of leg skew the nominal circuit reads 31.6
+       dBc of image rejection at ss_cold, and the datasheet stated no leg tolerance.
+     - Product risk
+     - The datasheet states the leg skew together with the duty: at most 6 ps with the duty in
+       49 to 51%, or at most 14 ps with it in 49.5 to 50.5%, with the worst 30-sample mismatch
+       at ss_cold. A receiver that takes both latch clocks from one crossing was weighed and not
+       built: its gate charge alone is about 0.4 mW by hand against 0.9 mW left at tt, it
+       reopens the clock-absent hold, and the duty term stays (doc/clock_legs.md).
+     - make legs, recorded in doc/clock_legs.md
+   * - R27
+     - CI took 88 minutes and about 520 core-minutes on 8 cores, and would not finish within 120
+       minutes on 2 cores. The chain's 5 ps cap set 125,523 timepoints, the model bench reran the
+       whole chain, and the DC test's weak-follower fault took about 640 s a corner.
+     - Process
+     - The chain runs at a 20 ps cap with trtol 20 and KLU over the same 582.86 ns. The model's
+       transistor reference is a 482.86 ns whole-circuit run without the muted reading, at the
+       chain's step control, with narrower DC sweeps. The path-gain transients take an 8 ps cap
+       on KLU, lo_clock 20 ps and lo_block 10 ps. The DC test feeds its tester clock as digital
+       events, sets xtrtol to 7 and caps the step at 5 ns. The lanes follow nproc, and .ci/run
+       prints its wall and CPU time.
+     - make accuracy (doc/step_accuracy.md), .ci/run's printed times and the README's table by
+       bench
+   * - R28
+     - The lock's out_of_reach named sentences, so the noise row printed an error in place of
+       "out of reach".
+     - Record
+     - doc/noise_attempts/attempt_06.md to attempt_08.md, one attempt a file, with the change,
+       the run, the figure and why it was not adopted.
+     - signoff run of the noise row; signoff lock
+   * - R29
+     - The model added the transconductor's third order and the common-mode remix at their worst
+       phase, and missed model_cim3_agreement at ss_hot by 0.11 dB.
+     - Model
+     - The terms now add as phasors, with the LO third-harmonic image measured from the path
+       curves. The agreement moved further off at three corners, because the terms themselves
+       are off: the model's transconductor term is about 9 dB under the chain's transconductor
+       product at tt. The row stays in signoff/pending with its figures.
+     - model bench, tests/test_model.py
+   * - R30
+     - clock_duty.md was put together by hand and its ss_cold run at 48% never finished; the
+       README's results came from a CI run that had not reached every row.
+     - Record
+     - make duty ran whole at CI's step control and doc/records.py wrote its table; the README
+       and datasheet tables come from one complete CI run, named beside them.
+     - doc/clock_duty.md, README

@@ -186,6 +186,7 @@ TOLERANCES = {
               "lo_gap_on_deg": 1.0, "power_mw": 0.1},
     "model": {"chain_wanted_dbm": 0.05, "model_wanted_dbm": 0.05, "chain_cim3_dbc": 1.5},
     "mismatch": {"skew_deg": 0.02, "gain_mismatch_pct": 0.02, "irr_dbc": 0.3},
+    "lo_block": {"lo_gap_on_deg": 1.0},
 }
 RUN_FOLDER = re.compile(r"(?P<corner>[a-z_]+?)_reference_(?P<reference>[01])\.0(?:_sample_(?P<sample>\d+))?")
 
@@ -226,9 +227,16 @@ def accuracy_runs(folders):
             match = RUN_FOLDER.fullmatch(run.name)
             if match is None:
                 continue
-            log = run / "command.log" if (run / "command.log").is_file() else run / "run.log"
+            # A command bench prints into command.log, a deck into run.log and its post script
+            # into post.log.
+            if (run / "command.log").is_file():
+                figures = run_figures(run / "command.log")
+            else:
+                figures = run_figures(run / "run.log")
+                if (run / "post.log").is_file():
+                    figures.update(run_figures(run / "post.log"))
             key = (run.parent.name, match.group("corner"), match.group("sample"))
-            runs.setdefault(key, {})[int(match.group("reference"))] = run_figures(log)
+            runs.setdefault(key, {})[int(match.group("reference"))] = figures
     if not runs:
         raise RecordError("no runs with reference=0 and reference=1")
     for key, pair in runs.items():

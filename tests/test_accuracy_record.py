@@ -61,3 +61,8 @@ def test_a_missing_folder_fails(tmp_path):
     module = records()
     with pytest.raises(module.RecordError):
         module.accuracy_table([tmp_path / "spec"])
+
+
+def test_a_deck_takes_its_post_script_figures_too():
+    table, _ = records().accuracy_table([CASES / "accuracy_spec"])
+    assert "| 7 | 7.25 | +0.25 | 1 |" in rows(table)[("chain", "tt", "lo_gap_on_deg")]

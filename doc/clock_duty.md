@@ -14,27 +14,31 @@ each period and CLKN its complement, and doc/records.py tabulates the image reje
     signoff sim signoff/recqmod.toml chain --corner tt,ss_cold --at duty=0.48,0.49,0.5,0.51,0.52 -j 4 --out build/duty
     python3 doc/records.py duty build/duty/spec/values.csv
 
-| Clock duty (%) | tt, image rejection (dBc) | ss_cold, image rejection (dBc) |
+| Clock duty (%) | ss_cold | tt |
 |---|---|---|
-| 48 | 30.3 | not run (timed out) |
-| 49 | 36.4 | 35.7 |
-| 50 | 69.1 | 61.8 |
-| 51 | 36.0 | 34.9 |
-| 52 | 30.1 | 29.1 |
+| 48 | 29.9 | 29.8 |
+| 49 | 37.0 | 35.9 |
+| 50 | 61.6 | 68.1 |
+| 51 | 36.0 | 35.4 |
+| 52 | 29.4 | 29.6 |
 
-The runs were made on the committed circuits, in two sittings on a loaded machine, and four of
-them passed signoff's 30-minute limit in the first. Those were run again alone; the ss_cold run
-at 48% passed the limit a second time and was not repeated, so its cell is empty. The table was
-put together by hand from the runs' printed figures, not by doc/records.py. Across the sweep
-wanted power moves by under 0.01 dB and counter-IM3 by under 0.1 dB, because a duty error moves
-the Q edges without changing the fundamental's size.
+The table is image rejection in dBc, as doc/records.py printed it from the values.csv of one run
+of the signoff sim command above (with -j 2) on the chain deck of commit 15757b7, at the step
+control that CI uses (20 ps cap, trtol 20, KLU). The ten runs took 3191 CPU-s, 5.3 CPU-minutes a
+run. Across the sweep wanted power moves by under 0.01 dB, because a duty error moves the Q edges
+without changing the fundamental's size, and counter-IM3 by up to 1.0 dB at tt and 1.6 dB at
+ss_cold. Away from 50% the full detector reading no longer meets its 2 mV drift row (up to 12.0
+mV at ss_cold and 52%), because the image beats with the wanted tone at 2 f_BB and VDET follows
+that beat; the row is judged at 50% alone.
 
 ## What the clock source must hold
 
 A duty of 50% + e skews the quadrature by e x 180 deg, and the table follows it: 1% of duty
-takes image rejection to about 35 to 36 dBc with no mismatch, and 2% takes it to the 30 dBc limit (29.1 dBc at ss_cold at 52%, a miss). The mismatch rows leave a worst
-30-sample gain mismatch near 2.7% at 50% duty, so the duty error must stay within about 1% for
-the specification's 30 dBc to hold with the mismatch budget. The datasheet therefore requires a
+takes image rejection to about 35 to 37 dBc with no mismatch, and 2% takes it just under the 30
+dBc limit at both corners (29.4 to 29.9 dBc). The mismatch rows leave a worst 30-sample image
+rejection of 40.4 dBc at 50% duty (gain mismatch 1.89%), so the duty error must stay within
+about 1% for the specification's 30 dBc to hold with the mismatch budget, and less where the
+clock's legs are skewed (doc/clock_legs.md). The datasheet therefore requires a
 clock with CLKP high for 49 to 51% of each period and CLKN its complement.
 
 ## Duty corrector

@@ -19,35 +19,54 @@ The deck's `skew` parameter delays the pulse source of CLKN and leaves CLKP, the
 
 ## Record
 
-The record has not been run on the final chain yet. The table that `make legs` prints goes here,
-with the commit that it ran on.
+doc/records.py printed the table below from the values.csv of one run of the signoff sim command
+above (with -j 3) on the chain deck of commit 15757b7, at the step control that CI uses (20 ps cap,
+trtol 20, KLU). The twelve runs took 4451 CPU-s, 6.2 CPU-minutes a run; a skewed clock puts its
+edges off the 20 ps grid and costs about 30% more timepoints. Every figure is on the extracted
+core.
 
-## Plumbing run at tt
+| Row | Corner | -30 ps | 0 ps | 10 ps | 20 ps | 30 ps | 60 ps |
+|---|---|---|---|---|---|---|---|
+| image_rejection (dBc) | ss_cold | 31.04 | 61.56 | 40.09 | 34.05 | 31.62 | 26 |
+| image_rejection (dBc) | tt | 36.04 | 68.08 | 46.58 | 47 | 36.42 | 33.01 |
+| counter_im3 (dBc) | ss_cold | -53.69 | -53.87 | -53.41 | -52.4 | -53.63 | -53.12 |
+| counter_im3 (dBc) | tt | -57.7 | -56.85 | -56.88 | -58.1 | -57.64 | -56.45 |
+| detector_full_settled (mV) | ss_cold | 10.1 | 0.8395 | 2.89 | 6.226 | 8.424 | 16.38 |
+| detector_full_settled (mV) | tt | 5.883 | 0.2156 | 1.741 | 1.587 | 5.534 | 8.324 |
+| detector_muted_settled (mV) | ss_cold | 0.9885 | 0.9936 | 0.994 | 0.9929 | 0.9884 | 0.9668 |
+| detector_muted_settled (mV) | tt | 0.0489 | 0.047 | 0.0467 | 0.0474 | 0.049 | 0.0517 |
+| detector_step (mV) | ss_cold | 252.1 | 252.9 | 252.9 | 252.5 | 251.9 | 248.6 |
+| detector_step (mV) | tt | 250.7 | 251.1 | 251.2 | 251.1 | 250.3 | 249.1 |
+| function (dB) | ss_cold | 31.04 | 53.87 | 40.09 | 34.05 | 31.62 | 26 |
+| function (dB) | tt | 36.04 | 56.85 | 46.58 | 47 | 36.42 | 33.01 |
+| function_typical (dB) | ss_cold | 31.04 | 53.87 | 40.09 | 34.05 | 31.62 | 26 |
+| function_typical (dB) | tt | 36.04 | 56.85 | 46.58 | 47 | 36.42 | 33.01 |
+| lo_phase_gap_chain (deg) | ss_cold | 17.32 | 20.79 | 19.27 | 18.34 | 17.36 | 15.59 |
+| lo_phase_gap_chain (deg) | tt | 5.354 | 7.252 | 6.348 | 5.494 | 5.349 | 3.756 |
+| lo_startup (ns) | ss_cold | 0.8999 | 0.9204 | 0.9268 | 0.934 | 0.9415 | 0.959 |
+| lo_startup (ns) | tt | 0.7525 | 0.7716 | 0.778 | 0.7845 | 0.7896 | 0.8089 |
+| nbias_startup (ns) | ss_cold | 76.96 | 76.96 | 76.96 | 76.96 | 76.96 | 76.96 |
+| nbias_startup (ns) | tt | 73.93 | 73.93 | 73.93 | 73.93 | 73.93 | 73.93 |
+| supply_power (mW) | ss_cold | 32.55 | 32.54 | 32.53 | 32.53 | 32.55 | 32.62 |
+| supply_power (mW) | tt | 39.17 | 39.13 | 39.12 | 39.13 | 39.17 | 39.43 |
+| vcas_startup (ns) | ss_cold | 121.2 | 121.2 | 121.2 | 121.2 | 121.2 | 121.4 |
+| vcas_startup (ns) | tt | 102 | 102 | 102 | 102 | 102 | 102 |
+| vgm_startup (ns) | ss_cold | 120.7 | 120.5 | 120.5 | 120.7 | 120.7 | 120.7 |
+| vgm_startup (ns) | tt | 96.43 | 96.43 | 96.43 | 96.43 | 96.43 | 96.61 |
+| wanted_power (dBm) | ss_cold | -7.478 | -7.461 | -7.461 | -7.467 | -7.48 | -7.543 |
+| wanted_power (dBm) | tt | -6.515 | -6.505 | -6.502 | -6.503 | -6.516 | -6.538 |
+| window_settled (dB) | ss_cold | 0.0018 | 0.0017 | 0.0017 | 0.0017 | 0.0017 | 0.0016 |
+| window_settled (dB) | tt | 0.0011 | 0.0011 | 0.0011 | 0.0011 | 0.0011 | 0.0011 |
 
-One chain run at tt with 30 ps of skew checked that the parameter reaches the deck:
-
-    signoff sim signoff/recqmod.toml chain --corner tt --at skew=30e-12 --out build/dctestlegs/legs_check
-
-It ran on the shortened chain with the 20 ps step cap, before the record. The deck's header carries
-`.param skew=3e-11`, and LO90 and LO270 rise 92.5 deg after LO0 and LO180, which leaves 87.5 deg on
-the other side (read at 0.9 V from the run's lo.txt). The I pulses are 86.8 deg wide and the Q
-pulses 86.1 deg. The figures of that run are below, beside the CI run of ca3f002 with no skew (5 ps
-step cap). Both runs are on the extracted core.
-
-| Figure | No skew, CI run of ca3f002 | 30 ps, plumbing run |
-|---|---|---|
-| Image rejection | 69.1 dBc | 36.4 dBc |
-| Wanted sideband | -6.50 dBm | -6.52 dBm |
-| Counter-IM3 | -57.3 dBc | -57.6 dBc |
-| Detector step | 251 mV | 250 mV |
-| LO gap at the switch turn-on | 7.00 deg | 5.35 deg |
-| Supply power | 39.10 mW | 39.17 mW |
-
-So 30 ps of leg skew at tt costs as much image rejection as 1% of duty (36.4 dBc at 49% in
-doc/clock_duty.md). Wanted power, counter-IM3, the detector step and the supply power move little.
-The gap narrows on the side where the Q pulses close in on the I pulses. The run's VDET drift in the
-full reading was 5.5 mV against its 2 mV row, on a chain that was still being shortened, and the
-record is to show that row on the final chain.
+Image rejection falls by about 6 dB for each doubling of the skew at ss_cold, from 40.1 dBc at
+10 ps to 26.0 dBc at 60 ps, and the two signs agree within 0.6 dB at 30 ps (31.0 and 31.6 dBc).
+At tt the figures follow the same slope from 30 ps on, but 20 ps reads 47.0 dBc, above the 46.6
+dBc of 10 ps. The LO record of that run puts the Q pulse centres 1.64 deg late (read at 0.9 V),
+which alone would give about 37 dBc, so the 20 ps figure at tt does not follow from the LO and is
+marked here as unexplained. The other chain rows move little with the skew: wanted power by under
+0.1 dB, counter-IM3 by up to 1.5 dB, the detector step by under 5 mV. The full detector reading
+fails its 2 mV drift row at every skew of 30 ps either way (5.5 to 16.4 mV), because the image
+beats with the wanted tone at 2 f_BB and VDET follows that beat.
 
 ## What the clock source must hold
 
@@ -55,28 +74,24 @@ The specification's 30 dBc allows an image of 0.0316 of the wanted sideband in a
 image amplitudes of the mismatch, the duty error and the leg skew as if they were in phase, because
 a sample's mismatch can line up with the source's errors, whose signs are not known.
 
-- **Mismatch.** The worst of 30 fixed-seed samples at ss_cold reads 37.6 dBc in the sign-off run of
-  87995ac (schematic, worst gain mismatch 2.66%), and samples 1 to 30 of doc/mismatch_long.md read
-  39.8 dBc (extracted core). We take 37.6 dBc, an image of 0.0132, which leaves 0.0184 for the
-  clock.
-- **Duty.** A duty error of 1% costs an image of 0.0158 at tt and 0.0180 at ss_cold (51%, the worse
-  side, in doc/clock_duty.md).
-- **Legs.** The plumbing run gives 0.0151 for 30 ps at tt, 0.00050 per ps. The skew has not been run
-  at ss_cold yet. The R26 probe of lo_divider and lo_gate on the switch load moved LO90 1.5 times as
-  far at ss_cold as at tt for the same skew, so we take 0.00075 per ps there until the record gives
-  the figure.
+- **Mismatch.** The worst of 30 fixed-seed samples at ss_cold reads 40.4 dBc (sample 10, gain
+  mismatch 1.89%, mismatch bench at CI's step control on the extracted core), an image of 0.0096,
+  which leaves 0.0220 for the clock. We apply it at tt as well, where no mismatch run is made.
+- **Duty.** A duty error of 1% costs an image of 0.0170 at tt and 0.0158 at ss_cold (the worse
+  side of each, doc/clock_duty.md).
+- **Legs.** The record gives 0.00099 per ps at ss_cold (10 and 20 ps, the steepest) and 0.00053 per
+  ps at tt (30 ps early).
 
-| Duty of CLKP | Leg skew for 30 dBc at tt | Leg skew for 30 dBc at ss_cold, estimate |
+| Duty of CLKP | Leg skew for 30 dBc at tt | Leg skew for 30 dBc at ss_cold |
 |---|---|---|
-| 50% | 36 ps | 24 ps |
-| 49.5 to 50.5% | 20 ps | 12 ps |
-| 49 to 51% | 5 ps | under 1 ps |
+| 50% | 41 ps | 22 ps |
+| 49.5 to 50.5% | 25 ps | 14 ps |
+| 49 to 51% | 9 ps | 6 ps |
 
-The duty band of the datasheet (49 to 51%) spends nearly all of the clock's share at ss_cold, so the
-legs and the duty must be stated together. The datasheet keeps the band as the outer limit and asks
-for matched legs (under 1 ps) there, or at most 12 ps of leg skew with the duty within 49.5 to
-50.5%. Once `make legs` has run, the ss_cold column above is to be taken from its table in place of
-the estimate.
+The duty band of the datasheet (49 to 51%) spends most of the clock's share at ss_cold, so the
+legs and the duty must be stated together. The datasheet keeps the band as the outer limit with
+at most 6 ps of leg skew there, or at most 14 ps of leg skew with the duty within 49.5 to 50.5%.
+These are sums of magnitudes, so they hold whatever the signs of the three errors.
 
 ## Clock receiver
 

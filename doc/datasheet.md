@@ -56,7 +56,7 @@ Both pins toggling in phase and a single-ended clock are not supported.
 ### Clock duty
 
 CLKP must be high for 49 to 51% of each period, with CLKN its complement. At 49% or 51% the
-nominal circuit keeps 35 to 36 dBc of image rejection at tt and ss_cold, and at 48% or 52% it
+nominal circuit keeps 35 to 37 dBc of image rejection at tt and ss_cold, and at 48% or 52% it
 falls to 29 to 30 dBc (`make duty`, doc/clock_duty.md, chain on the extracted core). The band
 leaves room for the 30-sample mismatch budget when the legs are matched (see Clock legs). No
 duty corrector is built in. The lo_clock bench checks the stopped and restarted cases at every
@@ -72,37 +72,48 @@ edges as a duty error does, and their image terms add, so the duty and the legs 
 
 | Duty of CLKP | Leg skew, either sign |
 |---|---|
-| 49.5 to 50.5% | at most 12 ps |
-| 49 to 51% | under 1 ps |
+| 49.5 to 50.5% | at most 14 ps |
+| 49 to 51% | at most 6 ps |
 
-The leg figures are estimates for ss_cold, the worse corner. They rest on one chain run at tt
-with 30 ps of skew (36.4 dBc, about what 1% of duty costs), scaled by 1.5 for ss_cold from the
-R26 probe of the LO cells. `make legs` records every chain row against the leg skew at tt and
-ss_cold (doc/clock_legs.md). No clock receiver is built in.
+The figures hold at ss_cold, the worse corner, with the worst of the 30 mismatch samples. They
+come from `make legs` (doc/clock_legs.md): image rejection falls to 40.1 dBc with 10 ps of leg
+skew and to 31.6 dBc with 30 ps at ss_cold, nominal circuit on the extracted core. No clock
+receiver is built in.
 
 ## Results
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|---|
-| Single sideband (function) | at least 30 dB | 57.3 | 52.7 | 53.9 | 59.3 | chain |
-| Image rejection | at least 30 dBc | 69.1 | 61.8 | 62.4 | 75.0 | chain |
-| Wanted sideband | at least -10 dBm | -6.50 | -7.44 | -8.64 | -6.90 | chain |
-| Counter-IM3 | at most -40 dBc | -57.3 | -52.7 | -53.9 | -59.3 | chain |
-| Detector step, settled readings | at least 50 mV | 251 | 254 | 152 | 177 | chain |
-| LO start-up | at most 20 ns | 0.77 | 0.92 | 0.92 | 0.70 | chain |
-| Supply power | at most 40 mW | 39.10 | | | | chain |
-| Output noise at f_LO +/- 31 MHz | at most -150 dBc/Hz | -147.9 (unmet) | | | | noise |
+| Single sideband (function) | at least 30 dB | 56.9 | 53.9 | 54.9 | 59.9 | chain |
+| Image rejection | at least 30 dBc | 68.1 | 61.6 | 61.7 | 74.6 | chain |
+| Wanted sideband | at least -10 dBm | -6.51 | -7.46 | -8.66 | -6.89 | chain |
+| Counter-IM3 | at most -40 dBc | -56.9 | -53.9 | -54.9 | -59.9 | chain |
+| Detector step, settled readings | at least 50 mV | 251 | 253 | 151 | 178 | chain |
+| LO start-up | at most 20 ns | 0.77 | 0.92 | 0.92 | 0.71 | chain |
+| Supply power | at most 40 mW | 39.13 | | | | chain |
+| Model against transistors, wanted power | at most 1 dB | 0.14 | 0.08 | 0.19 | 0.16 | model |
+| Output noise at f_LO +/- 31 MHz | at most -150 dBc/Hz | -147.85 (unmet, out of reach) | | | | noise |
+
+| Mismatch row, 30 samples at ss_cold | Limit | Worst | Sample | Run |
+|---|---|---|---|---|
+| LO quadrature skew | at most 2.5 deg | 0.92 deg | 10 | mismatch |
+| I/Q path gain mismatch | at most 4% | 1.89% | 10 | mismatch |
+| Follower pair offset | at most 2.5 mV | 0.71 mV | 23 | mismatch |
+| Image rejection | at least 30 dBc | 40.4 dBc | 10 | mismatch |
+| LO leakage | at most -30 dBc | -43.5 dBc | 23 | mismatch |
 
 | Row of the project's own | Limit | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|---|
 | Window drift, 40 ns earlier | at most 0.05 dB | 0.0011 | 0.0017 | 0.0021 | 0.0005 | chain |
 | NBIAS, VGM, VCAS start-up, latest | at most 150 ns | 102 | 121 | 106 | 85 | chain |
 | VDET drift in the muted reading | at most 2 mV | 0.05 | 0.99 | 0.12 | 0.08 | chain |
-| VDET drift in the full reading | at most 2 mV | 0.18 | 0.80 | 0.32 | 0.25 | chain |
-| LO gap at the switch turn-on, in the chain | at least 0 deg | 7.00 | 20.06 | 14.71 | 2.18 | chain |
-| Duty at the switch turn-on (printed) | | 23.05% | 19.42% | 20.91% | 24.39% | chain |
+| VDET drift in the full reading | at most 2 mV | 0.22 | 0.84 | 0.34 | 0.18 | chain |
+| LO gap at the switch turn-on, in the chain | at least 0 deg | 7.25 | 20.79 | 15.23 | 1.68 | chain |
+| Duty at the switch turn-on (printed) | | 22.98% | 19.22% | 20.76% | 24.52% | chain |
 | In-chain follower gain (printed) | | 0.921 | 0.929 | 0.917 | 0.912 | chain |
-| RF-node ratio to the filter output (printed) | | 0.766 | 0.751 | 0.731 | 0.758 | chain |
+| RF-node ratio to the filter output (printed) | | 0.766 | 0.751 | 0.729 | 0.758 | chain |
+| Model counter-IM3 against the chain | at most 3 dB | 4.89 (unmet) | 1.23 | 3.94 (unmet) | 5.92 (unmet) | model |
+| Model image rejection, nominal circuit | at least 30 dBc | 49.7 | 52.4 | 54.9 | 54.2 | mismatch |
 | DC test readings outside the windows | 0 | 0 | 0 | 0 | 0 | dctest |
 
 | Logic row | Limit | Result | Run |
@@ -113,23 +124,23 @@ ss_cold (doc/clock_legs.md). No clock receiver is built in.
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 14.0 ns | flow |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.28 ns | flow |
 
-The figures of these two tables come from `signoff run` in .ci/run on a clean clone of commit
-ca3f002, from the benches that had finished when this was written. The block rows below name
-their own runs, on the same circuits. The chain, model, noise, mismatch and dctest benches simulate
-the folded extraction of follower_quad and mixer_switches (signoff's table calls these runs "on
-the schematic" because the other nine blocks are schematics). The lo_block, lo_clock, rf_block
-and bias_block rows are on schematic blocks with the neighbours their benches give them. The magnitudes of the mismatch
-offsets and errors are taken sample by sample, so their means are of the magnitudes. The noise
-figure is an estimate from .noise runs combined by the model, because ngspice has no periodic
-noise analysis. The noise row is out of reach in this architecture at 1.8 V and 40 mW and stays
-in signoff/pending with its best figure.
+The figures of these tables come from `signoff run` in .ci/run on a clean clone of commit CIRUN,
+which judged every row. The block rows below name their own runs, on the same circuits. The chain,
+model, noise, mismatch and dctest benches simulate the folded extraction of follower_quad and
+mixer_switches (signoff's table calls these runs "on the schematic" because the other nine blocks
+are schematics). The lo_block, lo_clock, rf_block and bias_block rows are on schematic blocks with
+the neighbours their benches give them. The magnitudes of the mismatch offsets and errors are
+taken sample by sample. The noise figure is an estimate from .noise runs combined by the model,
+because ngspice has no periodic noise analysis. The noise row is out of reach in this
+architecture at 1.8 V and 40 mW and stays in signoff/pending with its best figure; signoff prints
+it as unmet and recorded as out of reach, with the three attempt records in doc/noise_attempts/.
 
 ## Noise at tt
 
 The noise bench runs .noise on the baseband path at 31 MHz and on the whole circuit with LO0
 held through the test controls at f_LO +/- 31 MHz, and sets both against the model's wanted
 sideband (-6.64 dBm at tt). The lower side is the worse. Figures are from
-the CI run of ca3f002, extracted core.
+the CI run of CIRUN, extracted core.
 
 | Contributor | dBc/Hz |
 |---|---|
@@ -139,7 +150,7 @@ the CI run of ca3f002, extracted core.
 | Switches | -163.3 |
 | Balun and load | -166.7 |
 | Tank | -169.6 |
-| Total (limit -150) | -147.9 |
+| Total (limit -150) | -147.85 |
 
 The held run stands for the switched circuit while the follower-side density is white. The
 bench checks it by folding the follower density over the odd LO harmonics up to the ninth
@@ -203,7 +214,7 @@ screening.
 
 The DC test bench runs the whole circuit on transistors with the extracted core and the
 sequencer's RTL in d_cosim (Icarus), from reset through the RSTB release to done. Its readings
-in the CI run of ca3f002 (signoff/dctest.toml):
+in the CI run of CIRUN (signoff/dctest.toml):
 
 | Reading | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -212,7 +223,7 @@ in the CI run of ca3f002 (signoff/dctest.toml):
 | ATB levels in q0 to q3 (V) | 0.331 to 0.380 | 0.339 to 0.386 | 0.372 to 0.418 | 0.311 to 0.360 |
 | Largest drift in a held quarter (mV) | 0.64 | 0.83 | 1.00 | 0.54 |
 | All-off drop (mV) | 71.3 | 62.9 | 62.2 | 80.6 |
-| Shortest held state (ns) | 160.0 | 159.9 | 160.0 | 160.0 |
+| Shortest held state (ns) | 160.0 | 160.0 | 160.0 | 160.0 |
 
 Two defects are planted in the layout scripts and must fail it at every corner. With the three
 via1 cuts of switch XP0 left out, RFP floats in q0 and ATBP ends it at -0.10 to 0.01 V, and the q0 - q2
@@ -236,34 +247,43 @@ checks.
 
 The model bench takes the baseband roll-off at the tone, each path's response from the source to
 the RF-node fundamental (a DC of +/- 60 mV on I, then on Q, with the LO running) and the RF-node
-to RFOUT gain with LO0 held, and compares the wanted sideband with the chain deck at the same
-corner, run as its own ngspice process beside the block runs.
+to RFOUT gain with LO0 held, and compares the wanted sideband with a whole-circuit run on
+transistors at the same corner. That run is the chain deck with the tone from 10 ns and its window
+from 300 ns (482.86 ns, no muted reading), at the chain's step control, run as its own ngspice
+process beside the block runs.
 
-| Corner | Roll-off | Source to RF node, I / Q | RF gain | Model (dBm) | Chain (dBm) |
-|---|---|---|---|---|---|
-| tt | 0.859 | 0.750 / 0.753 | 1.612 | -6.64 | -6.50 |
-
-The model bench at tt is from the CI run of ca3f002; its runs at the other corners had not
-finished when this was written. On the tank and model of this commit but the LO and detector of
-the commit before, the bench read 0.07 dB at ss_cold, 0.19 dB at ss_hot and 0.14 dB at ff_hot.
+| Corner | Roll-off | Source to RF node, I / Q | RF gain | Model (dBm) | Transistors (dBm) | Error (dB) |
+|---|---|---|---|---|---|---|
+| tt | 0.859 | 0.750 / 0.753 | 1.612 | -6.64 | -6.50 | 0.14 |
+| ss_cold | 0.833 | 0.732 / 0.736 | 1.536 | -7.54 | -7.46 | 0.08 |
+| ss_hot | 0.832 | 0.706 / 0.708 | 1.374 | -8.84 | -8.66 | 0.19 |
+| ff_hot | 0.884 | 0.741 / 0.743 | 1.513 | -7.05 | -6.89 | 0.16 |
 
 Counter-IM3 in the model has three parts, each from block runs at the same corner: the
 transconductor's third order from its DC sweep, the pair's even-order current into the tank's
 common-mode impedance near 2 f_LO (an ac run of the tank and cascodes), remixed with the tone and
 the LO third-harmonic image, and each path's HD3 with the followers driving the switched RF node
-(the RF-node fundamental at three DC levels of each sign). The last two add in amplitude. The
-model's LO leakage is the RF-node f_LO of a zero-baseband run read after 80 ns.
+(the RF-node fundamental at three DC levels of each sign). The LO third-harmonic image is taken
+from the path runs as a complex ratio to the wanted tone, and the transconductor's terms and the
+paths' HD3 add as phasors. The model's LO leakage is the RF-node f_LO of a zero-baseband run read
+after 80 ns.
 
-| Corner | Counter-IM3, model / chain (dBc) | Error (dB) | LO leakage, model / chain (dBc) |
+| Corner | Counter-IM3, model / transistors (dBc) | Error (dB) | Model LO leakage (dBc) |
 |---|---|---|---|
-| tt | -59.2 / -57.3 | 1.82 | -76.7 / -74.6 |
+| tt | -61.8 / -56.9 | 4.89 | -76.6 |
+| ss_cold | -55.1 / -53.9 | 1.23 | -78.8 |
+| ss_hot | -59.1 / -55.2 | 3.94 | -78.6 |
+| ff_hot | -65.7 / -59.7 | 5.92 | -74.1 |
 
-In the same CI run the model bench read a wanted-power error of 0.10 dB at ss_cold and 0.21 dB at
-ss_hot, and counter-IM3 errors of 0.75 dB at ss_cold and 3.11 dB at ss_hot. The row
-model_cim3_agreement (at most 3 dB) is therefore missed at ss_hot and stands in signoff/pending;
-an earlier run of the same model read 2.9 dB at ff_hot.
+The row model_cim3_agreement (at most 3 dB) is missed at tt, ss_hot and ff_hot and stands in
+signoff/pending. The worst-phase sum of the same terms read 1.8, 0.8, 3.1 and 2.9 dB, but the
+terms themselves are off: in side-by-side runs at tt the model's transconductor term reads about
+9 dB under the transconductor product that the chain shows (RFOUT's counter-to-wanted ratio less
+the RF node's), so the agreement of the sum rested on the path term. The chain's counter-IM3
+looks like the transconductor's product of the whole switched RF-node waveform, which neither the
+DC sweeps with the remix nor a two-tone block bench captures; that is the next term to model.
 
-Supply power is 39.10 mW at tt, 32.53 mW at ss_cold, 33.66 mW at ss_hot and 46.40 mW at ff_hot (chain, over the FFT window). The specification holds it at tt
+Supply power is 39.13 mW at tt, 32.54 mW at ss_cold, 33.67 mW at ss_hot and 46.50 mW at ff_hot (chain, over the FFT window). The specification holds it at tt
 only.
 
 ## Long records

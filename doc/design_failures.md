@@ -124,3 +124,4 @@ which puts the first-cut design at -147.7 dBc/Hz.
 - **Time reversal in d_cosim.** With a cap above 1 ns and d_cosim's default 1 ns output delay, a retried step could end before a clock edge that Icarus had already taken ("time reversal in Icarus Shim VPI"). The sequencer's output delay is 6 ns, above the cap, and a test holds that order.
 - **Zero-length states.** Read at the sampled points, a sample taken where the two phase bits cross named a state of no length, a latent false failure that the coarser step made likely. State boundaries are interpolated at the control levels' mid-level crossing, and states under 1 ns are ignored.
 - **Model counter-IM3 by phase.** Adding the transconductor term and the path HD3 as phasors, with the LO third-harmonic image measured from the path curves (0.266 at 27.7 deg at tt), moved the model's agreement to 4.9, 3.9, 1.2 and 5.9 dB at tt, ss_hot, ss_cold and ff_hot, against 1.8, 3.1, 0.8 and 2.9 dB for the worst-phase sum. The terms themselves are off: the chain's transconductor product (RFOUT's counter-to-wanted ratio less the RF node's) reads -57.2 dBc at tt, while the model's transconductor term reads -66.8 dBc, and its path term -68.6 dBc against the chain's -85.3 dBc at the RF node. The row stays in signoff/pending.
+- **LO block at a 10 ps cap.** The first relaxed lo_block kept its gap within 0.14 deg of the 2 ps cap at tt, ff_hot and fs_hot_hv, the corners run side by side, but CI then read 0.89 deg at ff_cold_hv, where the 2 ps cap reads 2.29 deg. The cap is 5 ps, which holds the gap within 0.06 deg at all fifteen locked and crossed corners, and the side-by-side record now covers every corner of the row.

@@ -112,14 +112,14 @@ legs: layout
 # Step control of CI against the reference setting, side by side: the chain and the
 # model bench at tt and ss_hot, and the first mismatch samples at ss_cold up to the
 # worst sample of CI's 30 (not part of check)
-ACCURACY_SAMPLES ?= 2
+ACCURACY_SAMPLES ?= 10
 accuracy: layout
 	signoff sim $(CONFIG) chain model --corner tt,ss_hot --at reference=0,1 -j $(CORES) --out build/accuracy
 	signoff sim $(CONFIG) mismatch --corner ss_cold --samples $(ACCURACY_SAMPLES) --at reference=0,1 \
 		-j $(CORES) --out build/accuracy_mismatch
 	$(PYTHON) doc/records.py accuracy build/accuracy/spec build/accuracy_mismatch/spec
 
-# Mismatch bench at ss_cold with more fixed-seed samples than CI, about 50 minutes on 3 cores
+# Mismatch bench at ss_cold with more fixed-seed samples than CI, about 40 minutes on 3 cores
 MISMATCH_SAMPLES ?= 100
 mismatch-long: layout
 	signoff sim $(CONFIG) mismatch --corner ss_cold --samples $(MISMATCH_SAMPLES) -j 3 --out build/mismatch_long

@@ -6,7 +6,6 @@ tester drives a differential DC onto both baseband pairs through the 3 kohm sour
 from each ATB pin and reads both pins at the end of every held state.
 """
 
-import os
 import shutil
 import subprocess
 import sys
@@ -78,15 +77,7 @@ TIME_STEP = 1e-9
 
 def step_control(environ=None):
     """CURRENT, or REFERENCE when signoff sets reference=1."""
-    environ = os.environ if environ is None else environ
-    text = environ.get("SIGNOFF_REFERENCE", "0")
-    try:
-        value = float(text)
-    except ValueError as error:
-        raise harness.BenchError(f"reference={text!r} is neither 0 nor 1") from error
-    if value not in (0.0, 1.0):
-        raise harness.BenchError(f"reference={text!r} is neither 0 nor 1")
-    return REFERENCE if value == 1.0 else CURRENT
+    return REFERENCE if harness.reference_setting(environ) else CURRENT
 
 
 # DECK

@@ -38,6 +38,19 @@ class Corner:
                 raise BenchError(f"missing {path}")
 
 
+def reference_setting(environ=None):
+    """True when signoff asks for the reference step control (SIGNOFF_REFERENCE=1), False for CI's (0)."""
+    environ = os.environ if environ is None else environ
+    text = environ.get("SIGNOFF_REFERENCE", "0")
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise BenchError(f"SIGNOFF_REFERENCE is {text!r}, not 0 or 1") from error
+    if value not in (0.0, 1.0):
+        raise BenchError(f"SIGNOFF_REFERENCE is {text!r}, not 0 or 1")
+    return value == 1.0
+
+
 # The kit's pw2dn card leaves almost no series resistance at the um scale, and the transient
 # stalls at LO edges, so every deck gives the wells the 900 ohm um2 that the card means.
 WELL_DIODES = [f"altermod xdut.{path}:diodeint rs=900" for path in

@@ -10,7 +10,6 @@ node. The chain deck, without its muted detector reading, gives the transistor f
 as its own ngspice process beside the block runs.
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -40,17 +39,7 @@ REFERENCE_TONE_START = "10n"
 REFERENCE_WINDOW_START = "300n"
 
 
-def reference_setting(environ=None):
-    """SIGNOFF_REFERENCE=1 runs the step control and chain length kept for side-by-side records."""
-    environ = os.environ if environ is None else environ
-    text = environ.get("SIGNOFF_REFERENCE", "0")
-    try:
-        value = float(text)
-    except ValueError as error:
-        raise harness.BenchError(f"SIGNOFF_REFERENCE is {text!r}, not 0 or 1") from error
-    if value not in (0.0, 1.0):
-        raise harness.BenchError(f"SIGNOFF_REFERENCE is {text!r}, not 0 or 1")
-    return value == 1.0
+reference_setting = harness.reference_setting
 
 
 def step_control(reference):

@@ -5,8 +5,6 @@ each path's window. The window is read where it matters, at the RF node, rather 
 gate pulse widths.
 """
 
-import os
-
 import numpy as np
 
 from model import lo, qmod, spectrum
@@ -30,17 +28,7 @@ STEP_CAP = "8p"
 REFERENCE_STEP_CAP = "4p"
 
 
-def reference_setting(environ=None):
-    """True when signoff asks for the reference step control (SIGNOFF_REFERENCE=1)."""
-    environ = os.environ if environ is None else environ
-    text = environ.get("SIGNOFF_REFERENCE", "0")
-    try:
-        value = float(text)
-    except ValueError as error:
-        raise harness.BenchError(f"SIGNOFF_REFERENCE is not a number: {text!r}") from error
-    if value not in (0, 1):
-        raise harness.BenchError(f"SIGNOFF_REFERENCE must be 0 or 1, not {text!r}")
-    return value == 1
+reference_setting = harness.reference_setting
 
 
 def body(corner):

@@ -22,7 +22,7 @@ Baluns", section 3.1.
 ## Results
 
 Every figure below comes from one complete `signoff run` in .ci/run on a clean clone of commit
-CIRUN with an empty HOME, on 8 cores. The chain, noise, model and mismatch benches simulate the
+6736654 with an empty HOME, on 8 cores. The chain, noise, model and mismatch benches simulate the
 folded extraction of follower_quad and mixer_switches with the other nine blocks as schematics
 (signoff's table calls these runs "on the schematic"); the LO, RF and bias block rows hold
 schematic cells with the neighbours their benches give them.
@@ -101,7 +101,50 @@ follower_quad, mixer_switches), which run one after another on two; under four c
 configuration runs in turn on all of them. .ci/run prints its own wall time and the user and
 system time of everything it started.
 
-STAGE_TABLE
+| Stage, CI run of 6736654 on 8 cores | Wall time |
+|---|---|
+| pip and tool check | 3 s |
+| Unit tests (pytest, 308 tests) | 19 s |
+| Layouts (make layout) | about 20 s |
+| signoff/crossed.toml, second lane | 309 s |
+| signoff/dctest.toml, second lane, with its two layout faults | 239 s |
+| signoff/follower_quad.toml and signoff/mixer_switches.toml, second lane | 46 s and 16 s |
+| signoff/recqmod.toml, first lane on six cores | 1306 s |
+| Whole of .ci/run | 1344 s (22.4 minutes), 127.1 core-minutes of user and system time |
+
+The budget is 150 core-minutes and 30 minutes on 8 cores, and no single simulation run over 10
+CPU-minutes. The table below gives each bench's runs in that CI run, with the CPU of one run as
+/proc showed it, sampled once a second while CI ran; the samples add up to 120.5 of the 127.1
+core-minutes, and the rest is the flow bench (which runs in the OpenROAD flow's own folder), the
+sequencer bench, pytest and processes shorter than a second (follower_block and switch_block
+take under a second a run). The longest single ngspice run was
+the chain at tt (304 s). The model bench at one corner runs five ngspice runs side by side in
+pairs, the longest its 482.86 ns whole-circuit reference (262 s at tt); together they took 437 to
+545 CPU-s a corner here and up to 642 s in the CI run of 447ae63. On 2 cores the same work would
+take about 65 minutes of simulation in turn; that was not run here.
+
+| Bench in CI | Runs | CPU of one run (s) | Core-minutes |
+|---|---|---|---|
+| mismatch | 34 | 57 to 76 | 38.2 |
+| model | 4 | 437 to 545 | 32.7 |
+| chain | 4 | 267 to 304 | 19.1 |
+| lo_block (crossed) | 11 | 33 to 45 | 7.3 |
+| mismatch (fault filter_wire_load_unit) | 4 | 51 to 81 | 4.6 |
+| lo_clock | 4 | 47 to 61 | 3.7 |
+| lo_block | 4 | 35 to 38 | 2.5 |
+| dctest (fault dctest_weak_follower) | 4 | 33 to 39 | 2.4 |
+| lo_block (fault lo90_end_pmos_narrow) | 4 | 29 to 41 | 2.3 |
+| noise | 1 | 80 | 1.3 |
+| rf_block | 8 | 7 to 10 | 1.2 |
+| dctest (fault dctest_open_switch) | 4 | 13 to 15 | 0.9 |
+| dctest (crossed) | 5 | 9 to 12 | 0.8 |
+| rf_block (fault detector_load_short) | 4 | 6 to 10 | 0.5 |
+| dctest | 4 | 6 to 7 | 0.4 |
+| bias_block | 2 | 2 | 0.1 |
+| signoff extraction, DRC and LVS (Magic, KLayout, netgen) | | | 2.3 |
+
+The side-by-side record of each step control against its reference setting is in
+doc/step_accuracy.md.
 
 Other targets: `make layout` draws and extracts the two drawn cells into build/layout/, `make
 blocks` runs the block benches at every corner, `make corners` runs the chain at every corner,

@@ -62,8 +62,14 @@ Image rejection falls by about 6 dB for each doubling of the skew at ss_cold, fr
 10 ps to 26.0 dBc at 60 ps, and the two signs agree within 0.6 dB at 30 ps (31.0 and 31.6 dBc).
 At tt the figures follow the same slope from 30 ps on, but 20 ps reads 47.0 dBc, above the 46.6
 dBc of 10 ps. The LO record of that run puts the Q pulse centres 1.64 deg late (read at 0.9 V),
-which alone would give about 37 dBc, so the 20 ps figure at tt does not follow from the LO and is
-marked here as unexplained. The other chain rows move little with the skew: wanted power by under
+which alone would give about 37 dBc. We ran both tt points again with the chain's reference step
+control (`--at reference=1`, 5 ps cap, 16 CPU-minutes a run): 47.3 dBc at 10 ps and 41.2 dBc at
+20 ps, which follows the 6 dB per doubling of the other points. The CI step control is therefore
+5.8 dB high at tt and 20 ps and 0.8 dB low at 10 ps, so with an image near -40 dBc it does not
+hold the 1 dB of the accuracy record, which was shown at the nominal clock only
+(doc/step_accuracy.md).
+
+The other chain rows move little with the skew: wanted power by under
 0.1 dB, counter-IM3 by up to 1.5 dB, the detector step by under 5 mV. The full detector reading
 fails its 2 mV drift row at every skew of 30 ps either way (5.5 to 16.4 mV), because the image
 beats with the wanted tone at 2 f_BB and VDET follows that beat.

@@ -124,7 +124,7 @@ receiver is built in.
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 14.0 ns | flow |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.28 ns | flow |
 
-The figures of these tables come from `signoff run` in .ci/run on a clean clone of commit CIRUN,
+The figures of these tables come from `signoff run` in .ci/run on a clean clone of commit 6736654,
 which judged every row. The block rows below name their own runs, on the same circuits. The chain,
 model, noise, mismatch and dctest benches simulate the folded extraction of follower_quad and
 mixer_switches (signoff's table calls these runs "on the schematic" because the other nine blocks
@@ -140,7 +140,7 @@ it as unmet and recorded as out of reach, with the three attempt records in doc/
 The noise bench runs .noise on the baseband path at 31 MHz and on the whole circuit with LO0
 held through the test controls at f_LO +/- 31 MHz, and sets both against the model's wanted
 sideband (-6.64 dBm at tt). The lower side is the worse. Figures are from
-the CI run of CIRUN, extracted core.
+the CI run of 6736654, extracted core.
 
 | Contributor | dBc/Hz |
 |---|---|
@@ -214,7 +214,7 @@ screening.
 
 The DC test bench runs the whole circuit on transistors with the extracted core and the
 sequencer's RTL in d_cosim (Icarus), from reset through the RSTB release to done. Its readings
-in the CI run of CIRUN (signoff/dctest.toml):
+in the CI run of 6736654 (signoff/dctest.toml):
 
 | Reading | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -373,7 +373,7 @@ stages.
 Every block bench was run at the crossings that the ranges allow (supply against temperature,
 resistors and capacitors against the transistor corner, and sf and fs for the LO), and the DC
 test at the five resistor crossings. The LO gap at the switch turn-on stays positive at every LO
-crossing (least 2.22 deg at fs_hot_hv, CI run of ca3f002), and a good part passes the DC test at every resistor crossing;
+crossing (least 2.22 deg at fs_hot_hv, CI run of 6736654), and a good part passes the DC test at every resistor crossing;
 both are rows of signoff/crossed.toml, run in CI on the schematic. The follower DC spans 0.291 to
 0.415 V in bb_block and 0.289 to 0.453 V with the switches open in bias_block, which stays listed
 in signoff/pending. The runs and their figures are in doc/crossed_corners.md.

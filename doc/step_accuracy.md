@@ -7,14 +7,16 @@ that both run side by side from one deck.
 
 | Bench | Reference setting | CI setting | CPU of one run in CI, seconds |
 |---|---|---|---|
-| chain | 5 ps cap, 582.86 ns | 20 ps cap, trtol 20, KLU, 582.86 ns | 287 to 331 |
-| model | its own chain at 5 ps, path curves at 4 ps, full DC sweeps | a 482.86 ns whole-circuit reference without the muted reading and the path curves at the chain's setting, narrower DC sweeps | 556 a corner in five ngspice runs, the largest 292 |
-| mismatch | path-gain transients at a 4 ps cap | 8 ps cap on KLU | 75 |
-| lo_clock | 2 ps cap | 20 ps cap | 45 |
-| lo_block | 2 ps cap | 5 ps cap | 40 |
-| dctest | analog tester clock, 1 ns step, trtol 1 under XSPICE, 1.3 us | tester clock as d_source events, 5 ns cap, xtrtol 7, KLU, 1.15 us | 7 (good part), 42 (weak-follower fault) |
+| chain | 5 ps cap, 582.86 ns | 20 ps cap, trtol 20, KLU, 582.86 ns | 267 to 304 |
+| model | its own chain at 5 ps, path curves at 4 ps, full DC sweeps | a 482.86 ns whole-circuit reference without the muted reading and the path curves at the chain's setting, narrower DC sweeps | 437 to 545 a corner in five ngspice runs, the largest 262 |
+| mismatch | path-gain transients at a 4 ps cap | 8 ps cap on KLU | 57 to 76 |
+| lo_clock | 2 ps cap | 20 ps cap | 47 to 61 |
+| lo_block | 2 ps cap | 5 ps cap | 29 to 45 |
+| dctest | analog tester clock, 1 ns step, trtol 1 under XSPICE, 1.3 us | tester clock as d_source events, 5 ns cap, xtrtol 7, KLU, 1.15 us | 6 to 7 (good part), 33 to 39 (weak-follower fault) |
 
-The CPU figures are from the CI run of 447ae63 on 8 cores (README).
+The CPU figures are from the CI run of 6736654 on 8 cores (README). Before, under CI's load, a
+chain run took 1180 to 1630 s, a model run 1820 to 2520 s in two ngspice processes, a mismatch sample
+about 250 s and a weak-follower fault run about 640 s.
 
 ## Runs
 
@@ -42,6 +44,11 @@ model and mismatch runs.
   closest: 0.97 dB under the 5 ps cap at tt, against a 1 dB tolerance, with 68.1 dBc against the
   30 dBc row. A 15 ps cap read image rejection further off (67.41 dBc), so a finer cap is not
   always closer, and any change of the chain's step control needs its own side-by-side run.
+- The tolerance was shown at the nominal clock, where the image sits near -68 dBc. With a skewed
+  clock the image is near -40 dBc, and there the 20 ps cap read 47.0 dBc at tt with 20 ps of leg
+  skew against 41.2 dBc at the 5 ps cap (doc/clock_legs.md). Records of a large image, such as
+  the clock-leg and duty sweeps, are therefore checked at the reference step control where a
+  figure is used.
 - The model's counter-IM3 changed its equations (R29) along with the step control, so its model
   figures move by 2 to 6 dB and carry no tolerance here; the transistor figures beside them do.
 - In the mismatch runs, nine of the ten samples and the nominal run hold every tolerance. Sample 5

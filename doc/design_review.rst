@@ -413,11 +413,11 @@ of the chain's simulation cost. Rows R26 to R30 keep what was found and what was
      - Covered by
    * - R26
      - The divider clocks its master from CLKP and its slave from CLKN, so a delay of CLKN against
-       CLKP's complement is an I/Q skew. With 30 ps of leg skew the nominal circuit reads 31.6
+       CLKP's complement is an I/Q skew. With 30 ps of leg skew the nominal circuit reads 30.6
        dBc of image rejection at ss_cold, and the datasheet stated no leg tolerance.
      - Product risk
-     - The datasheet states the leg skew together with the duty: at most 6 ps with the duty in
-       49 to 51%, or at most 14 ps with it in 49.5 to 50.5%, with the worst 30-sample mismatch
+     - The datasheet states the leg skew together with the duty: at most 3 ps with the duty in
+       49 to 51%, or at most 12 ps with it in 49.5 to 50.5%, with the worst 30-sample mismatch
        at ss_cold. A receiver that takes both latch clocks from one crossing was weighed and not
        built: its gate charge alone is about 0.4 mW by hand against 0.9 mW left at tt, it
        reopens the clock-absent hold, and the duty term stays (doc/clock_legs.md).

@@ -68,7 +68,7 @@ in signoff/pending with its figures (doc/design_failures.md). The noise figure i
 out of reach in this architecture at 1.8 V and 40 mW (doc/output_noise.md and the three attempt
 records in doc/noise_attempts/), and signoff prints it as unmet and recorded as out of reach. The
 other rows (the LO, clock-absent, RF and bias block rows, the crossed corners, the drawn cells and
-the logic) are met in the same run and listed in doc/datasheet.md.
+the logic) are all met in the same run, and doc/datasheet.md gives the block figures.
 
 The chain reads VDET through a 10 Mohm meter, muted over the 40 ns before the tone starts and
 full over the last 80 ns, and prints how far VDET moves within each reading (doc/detector_reading.md).

@@ -31,10 +31,15 @@ ss_cold. Away from 50% the full detector reading no longer meets its 2 mV drift 
 mV at ss_cold and 52%), because the image beats with the wanted tone at 2 f_BB and VDET follows
 that beat; the row is judged at 50% alone.
 
+The 49% and 51% points were run again at the chain's reference step control (`--at
+reference=1`, 5 ps cap), because an image near -36 dBc is larger than the one that the accuracy
+record holds to 1 dB: 36.3 and 36.0 dBc at tt, 35.7 and 34.9 dBc at ss_cold. CI's step control
+reads them 0.4 to 1.3 dB high, so the statement below rests on the finer figures.
+
 ## What the clock source must hold
 
 A duty of 50% + e skews the quadrature by e x 180 deg, and the table follows it: 1% of duty
-takes image rejection to about 35 to 37 dBc with no mismatch, and 2% takes it just under the 30
+takes image rejection to about 35 to 36 dBc with no mismatch, and 2% takes it just under the 30
 dBc limit at both corners (29.4 to 29.9 dBc). The mismatch rows leave a worst 30-sample image
 rejection of 40.4 dBc at 50% duty (gain mismatch 1.89%), so the duty error must stay within
 about 1% for the specification's 30 dBc to hold with the mismatch budget, and less where the

@@ -67,7 +67,8 @@ control (`--at reference=1`, 5 ps cap, 16 CPU-minutes a run): 47.3 dBc at 10 ps 
 20 ps, which follows the 6 dB per doubling of the other points. The CI step control is therefore
 5.8 dB high at tt and 20 ps and 0.8 dB low at 10 ps, so with an image near -40 dBc it does not
 hold the 1 dB of the accuracy record, which was shown at the nominal clock only
-(doc/step_accuracy.md).
+(doc/step_accuracy.md). At ss_cold the 5 ps cap reads 39.8, 33.9 and 30.6 dBc at 10, 20 and
+30 ps, 0.3, 0.1 and 1.0 dB under the table, and the statement below rests on those figures.
 
 The other chain rows move little with the skew: wanted power by under
 0.1 dB, counter-IM3 by up to 1.5 dB, the detector step by under 5 mV. The full detector reading
@@ -81,23 +82,28 @@ image amplitudes of the mismatch, the duty error and the leg skew as if they wer
 a sample's mismatch can line up with the source's errors, whose signs are not known.
 
 - **Mismatch.** The worst of 30 fixed-seed samples at ss_cold reads 40.4 dBc (sample 10, gain
-  mismatch 1.89%, mismatch bench at CI's step control on the extracted core), an image of 0.0096,
+  mismatch 1.89%, CI run of 6736654, mismatch bench on the extracted core), an image of 0.0096,
   which leaves 0.0220 for the clock. We apply it at tt as well, where no mismatch run is made.
-- **Duty.** A duty error of 1% costs an image of 0.0170 at tt and 0.0158 at ss_cold (the worse
-  side of each, doc/clock_duty.md).
-- **Legs.** The record gives 0.00099 per ps at ss_cold (10 and 20 ps, the steepest) and 0.00053 per
-  ps at tt (30 ps early).
+- **Duty.** At the chain's reference step control (5 ps cap), a duty of 51% reads 34.9 dBc at
+  ss_cold and 36.0 dBc at tt, images of 0.0180 and 0.0159 (49%: 35.7 and 36.3 dBc). CI's step
+  control reads these points up to 1.3 dB high (doc/clock_duty.md), so the finer figures are used.
+- **Legs.** At the 5 ps cap, ss_cold reads 39.8, 33.9 and 30.6 dBc at 10, 20 and 30 ps, an image
+  of 0.00102 per ps at the steepest; tt reads 47.3 and 41.2 dBc at 10 and 20 ps (0.00044 per ps),
+  and we take 0.00050 per ps there from the 30 ps points of the record.
 
 | Duty of CLKP | Leg skew for 30 dBc at tt | Leg skew for 30 dBc at ss_cold |
 |---|---|---|
-| 50% | 41 ps | 22 ps |
-| 49.5 to 50.5% | 25 ps | 14 ps |
-| 49 to 51% | 9 ps | 6 ps |
+| 50% | 44 ps | 21 ps |
+| 49.5 to 50.5% | 28 ps | 12 ps |
+| 49 to 51% | 12 ps | 3 ps |
 
 The duty band of the datasheet (49 to 51%) spends most of the clock's share at ss_cold, so the
 legs and the duty must be stated together. The datasheet keeps the band as the outer limit with
-at most 6 ps of leg skew there, or at most 14 ps of leg skew with the duty within 49.5 to 50.5%.
-These are sums of magnitudes, so they hold whatever the signs of the three errors.
+at most 3 ps of leg skew there, or at most 12 ps of leg skew with the duty within 49.5 to 50.5%.
+These are sums of magnitudes, so they hold whatever the signs of the three errors. The runs at the
+5 ps cap were `signoff sim signoff/recqmod.toml chain --corner C --at skew=... --at reference=1`
+and the same with `--at duty=0.49,0.51`, on the chain deck of 15757b7, at 16 to 20 CPU-minutes a
+run.
 
 ## Clock receiver
 

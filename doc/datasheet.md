@@ -56,7 +56,7 @@ Both pins toggling in phase and a single-ended clock are not supported.
 ### Clock duty
 
 CLKP must be high for 49 to 51% of each period, with CLKN its complement. At 49% or 51% the
-nominal circuit keeps 35 to 37 dBc of image rejection at tt and ss_cold, and at 48% or 52% it
+nominal circuit keeps 35 to 36 dBc of image rejection at tt and ss_cold, and at 48% or 52% it
 falls to 29 to 30 dBc (`make duty`, doc/clock_duty.md, chain on the extracted core). The band
 leaves room for the 30-sample mismatch budget when the legs are matched (see Clock legs). No
 duty corrector is built in. The lo_clock bench checks the stopped and restarted cases at every
@@ -72,13 +72,14 @@ edges as a duty error does, and their image terms add, so the duty and the legs 
 
 | Duty of CLKP | Leg skew, either sign |
 |---|---|
-| 49.5 to 50.5% | at most 14 ps |
-| 49 to 51% | at most 6 ps |
+| 49.5 to 50.5% | at most 12 ps |
+| 49 to 51% | at most 3 ps |
 
 The figures hold at ss_cold, the worse corner, with the worst of the 30 mismatch samples. They
-come from `make legs` (doc/clock_legs.md): image rejection falls to 40.1 dBc with 10 ps of leg
-skew and to 31.6 dBc with 30 ps at ss_cold, nominal circuit on the extracted core. No clock
-receiver is built in.
+come from the chain at its reference step control (doc/clock_legs.md): image rejection falls to
+39.8 dBc with 10 ps of leg skew and to 30.6 dBc with 30 ps at ss_cold, nominal circuit on the
+extracted core, and `make legs` records every chain row against the skew. No clock receiver is
+built in.
 
 ## Results
 

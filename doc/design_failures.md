@@ -125,4 +125,4 @@ which puts the first-cut design at -147.7 dBc/Hz.
 - **Zero-length states.** Read at the sampled points, a sample taken where the two phase bits cross named a state of no length, a latent false failure that the coarser step made likely. State boundaries are interpolated at the control levels' mid-level crossing, and states under 1 ns are ignored.
 - **Model counter-IM3 by phase.** Adding the transconductor term and the path HD3 as phasors, with the LO third-harmonic image measured from the path curves (0.266 at 27.7 deg at tt), moved the model's agreement to 4.9, 3.9, 1.2 and 5.9 dB at tt, ss_hot, ss_cold and ff_hot, against 1.8, 3.1, 0.8 and 2.9 dB for the worst-phase sum. The terms themselves are off: the chain's transconductor product (RFOUT's counter-to-wanted ratio less the RF node's) reads -57.2 dBc at tt, while the model's transconductor term reads -66.8 dBc, and its path term -68.6 dBc against the chain's -85.3 dBc at the RF node. The row stays in signoff/pending.
 - **LO block at a 10 ps cap.** The first relaxed lo_block kept its gap within 0.14 deg of the 2 ps cap at tt, ff_hot and fs_hot_hv, the corners run side by side, but CI then read 0.89 deg at ff_cold_hv, where the 2 ps cap reads 2.29 deg. The cap is 5 ps, which holds the gap within 0.06 deg at all fifteen locked and crossed corners, and the side-by-side record now covers every corner of the row.
-- **Clock-leg record at CI's step control.** At tt the chain at the 20 ps cap read 47.0 dBc of image rejection with 20 ps of leg skew, above its 46.6 dBc at 10 ps, while the 5 ps cap reads 41.2 and 47.3 dBc. The accuracy record holds image rejection within 1 dB at the nominal clock, where the image is near -68 dBc, but with an image near -40 dBc the coarse step is off by up to 5.8 dB. The clock-leg points behind the datasheet's statement were run again at the 5 ps cap.
+- **Clock-leg record at CI's step control.** At tt the chain at the 20 ps cap read 47.0 dBc of image rejection with 20 ps of leg skew, above its 46.6 dBc at 10 ps, while the 5 ps cap reads 41.2 and 47.3 dBc. The accuracy record holds image rejection within 1 dB at the nominal clock, where the image is near -68 dBc, but with an image near -40 dBc the coarse step is off by up to 5.8 dB. The clock-leg and duty points behind the datasheet's statements were run again at the 5 ps cap, where CI's step control reads up to 1.3 dB high.

@@ -1,7 +1,8 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
+
+import records
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -17,17 +18,10 @@ TABLE = [
 ]
 
 
-def records():
-    spec = importlib.util.spec_from_file_location("records", ROOT / "doc" / "records.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 # KNOWN TABLE
 @pytest.mark.parametrize("name", ["legs_values.csv", "legs_values_reversed.csv"])
 def test_legs_table_sorts_skews_rows_and_corners_in_either_order(name):
-    assert records().legs_table(CASES / name).splitlines() == TABLE
+    assert records.legs_table(CASES / name).splitlines() == TABLE
 
 
 def cells(line):
@@ -35,7 +29,7 @@ def cells(line):
 
 
 def test_legs_table_keeps_the_sign_of_the_skew():
-    table = records().legs_table(CASES / "legs_values.csv").splitlines()
+    table = records.legs_table(CASES / "legs_values.csv").splitlines()
     header = cells(table[0])
     ss_cold = cells(table[2])
     assert ss_cold[header.index("-30 ps")] == "28.4"
@@ -43,7 +37,7 @@ def test_legs_table_keeps_the_sign_of_the_skew():
 
 
 def test_legs_subcommand_prints_the_table(capsys):
-    records().main(["records.py", "legs", str(CASES / "legs_values.csv")])
+    records.main(["records.py", "legs", str(CASES / "legs_values.csv")])
     assert capsys.readouterr().out.splitlines() == TABLE
 
 
@@ -51,11 +45,11 @@ def test_legs_subcommand_prints_the_table(capsys):
 @pytest.mark.parametrize("name", ["legs_values_garbled.csv", "legs_values_gap.csv", "legs_values_unnamed.csv",
                                   "legs_values_no_image.csv", "legs_values_twice.csv"])
 def test_legs_table_refuses_a_bad_record(name):
-    module = records()
+    module = records
     with pytest.raises(module.RecordError):
         module.legs_table(CASES / name)
 
 
 def test_legs_table_refuses_a_missing_file(tmp_path):
     with pytest.raises(OSError):
-        records().legs_table(tmp_path / "values.csv")
+        records.legs_table(tmp_path / "values.csv")

@@ -113,7 +113,10 @@ system time of everything it started.
 | Whole of .ci/run | 1344 s (22.4 minutes), 127.1 core-minutes of user and system time |
 
 The budget is 150 core-minutes and 30 minutes on 8 cores, and no single simulation run over 10
-CPU-minutes. The table below gives each bench's runs in that CI run, with the CPU of one run as
+CPU-minutes. The same benches on a clean clone of 5d1adea, whose later commits change documents
+and tests only, took 1505 s and 149.2 core-minutes, and a clean clone of 447ae63 (lo_block at a
+10 ps cap) took 1457 s and 132.0 core-minutes. The CPU of identical work thus moved by 17% from
+run to run on this machine, and the worst run sits 0.8 core-minutes under the budget. The table below gives each bench's runs in that CI run, with the CPU of one run as
 /proc showed it, sampled once a second while CI ran; the samples add up to 120.5 of the 127.1
 core-minutes, and the rest is the flow bench (which runs in the OpenROAD flow's own folder), the
 sequencer bench, pytest and processes shorter than a second (follower_block and switch_block

@@ -193,7 +193,7 @@ def counter_im3(tables, rf_amplitude, follower_amplitude, paths=None):
 
     path = hd3 if paths is None else paths["hd3"]
     third = 1 / 3 if paths is None else paths["third_ratio"]
-    transconductor_ratio = 0.75 * (g3 + g3_remix) / g1 * rf_amplitude ** 2 * third
+    transconductor_ratio = qmod.transconductor_counter_ratio(g1, g3 + g3_remix, rf_amplitude, third)
     transconductor = qmod.counter_im3_dbc(g1, g3 + g3_remix, rf_amplitude, third_ratio=third)
     full = qmod.counter_im3_dbc(g1, g3 + g3_remix, rf_amplitude, follower_hd3=path, third_ratio=third)
     bound = 20 * np.log10(abs(transconductor_ratio) + abs(path))

@@ -75,12 +75,15 @@ def counter_im3_dbc(g1, g3, rf_amplitude, follower_hd3=0.0, third_ratio=1 / 3):
     are taken at the baseband phase of a DC run, and any other baseband phase turns both by four
     times as much, so their sum holds.
     """
-    a = rf_amplitude
-    transconductor = 0.75 * (g3 / g1) * a * a * third_ratio
-    ratio = abs(transconductor + follower_hd3)
+    ratio = abs(transconductor_counter_ratio(g1, g3, rf_amplitude, third_ratio) + follower_hd3)
     if ratio == 0:
         return -math.inf
     return 20 * math.log10(ratio)
+
+
+def transconductor_counter_ratio(g1, g3, rf_amplitude, third_ratio=1 / 3):
+    """The transconductor's counter tone over the wanted tone, (3/4) (g3/g1) A^2 B/A, as a phasor."""
+    return 0.75 * (g3 / g1) * rf_amplitude ** 2 * third_ratio
 
 
 def third_image_ratio(fundamental, third):

@@ -440,3 +440,10 @@ def test_chain_figures_take_the_last_baseband_period(tmp_path):
     assert figures["cim3_dbc"] == pytest.approx(-40.0, abs=0.05)
     assert figures["wanted_dbm"] == pytest.approx(qmod.power_dbm(0.3), abs=0.01)
     assert figures["lo_leak_dbc"] < -80
+
+
+def test_transconductor_counter_ratio_keeps_its_sign_and_scales_with_amplitude_squared():
+    assert qmod.transconductor_counter_ratio(0.05, -0.01, 0.1) == pytest.approx(-5e-4)
+    assert qmod.transconductor_counter_ratio(0.05, 0.01, 0.2) == pytest.approx(2e-3)
+    turned = qmod.transconductor_counter_ratio(0.05, 0.01, 0.1, third_ratio=1j / 3)
+    assert turned == pytest.approx(5e-4j)

@@ -21,8 +21,8 @@ Baluns", section 3.1.
 
 ## Results
 
-Every figure below comes from one complete `signoff run` in .ci/run on a clean clone of commit
-6736654 with an empty HOME, on 8 cores. The chain, noise, model and mismatch benches simulate the
+Every figure below comes from one complete `signoff run` in .ci/run on a clean sibling clone of
+commit 973583b with an empty HOME, on 8 cores; the run of 6736654 gave every row the same figure. The chain, noise, model and mismatch benches simulate the
 folded extraction of follower_quad and mixer_switches with the other nine blocks as schematics
 (signoff's table calls these runs "on the schematic"); the LO, RF and bias block rows hold
 schematic cells with the neighbours their benches give them.
@@ -101,50 +101,50 @@ follower_quad, mixer_switches), which run one after another on two; under four c
 configuration runs in turn on all of them. .ci/run prints its own wall time and the user and
 system time of everything it started.
 
-| Stage, CI run of 6736654 on 8 cores | Wall time |
+| Stage, CI run of 973583b on 8 cores | Wall time |
 |---|---|
 | pip and tool check | 3 s |
-| Unit tests (pytest, 308 tests) | 19 s |
+| Unit tests (pytest, 308 tests) | under 30 s |
 | Layouts (make layout) | about 20 s |
-| signoff/crossed.toml, second lane | 309 s |
-| signoff/dctest.toml, second lane, with its two layout faults | 239 s |
-| signoff/follower_quad.toml and signoff/mixer_switches.toml, second lane | 46 s and 16 s |
-| signoff/recqmod.toml, first lane on six cores | 1306 s |
-| Whole of .ci/run | 1344 s (22.4 minutes), 127.1 core-minutes of user and system time |
+| signoff/crossed.toml, second lane | 300 s |
+| signoff/dctest.toml, second lane, with its two layout faults | 281 s |
+| signoff/follower_quad.toml and signoff/mixer_switches.toml, second lane | 59 s and 15 s |
+| signoff/recqmod.toml, first lane on six cores | 1235 s |
+| Whole of .ci/run | 1275 s (21.2 minutes), 129.3 core-minutes of user and system time |
 
-The budget is 150 core-minutes and 30 minutes on 8 cores, and no single simulation run over 10
-CPU-minutes. The same benches on a clean clone of 5d1adea, whose later commits change documents
-and tests only, took 1505 s and 149.2 core-minutes, and a clean clone of 447ae63 (lo_block at a
-10 ps cap) took 1457 s and 132.0 core-minutes. The CPU of identical work thus moved by 17% from
-run to run on this machine, and the worst run sits 0.8 core-minutes under the budget. The table below gives each bench's runs in that CI run, with the CPU of one run as
-/proc showed it, sampled once a second while CI ran; the samples add up to 120.5 of the 127.1
-core-minutes, and the rest is the flow bench (which runs in the OpenROAD flow's own folder), the
-sequencer bench, pytest and processes shorter than a second (follower_block and switch_block
-take under a second a run). The longest single ngspice run was
-the chain at tt (304 s). The model bench at one corner runs five ngspice runs side by side in
-pairs, the longest its 482.86 ns whole-circuit reference (262 s at tt); together they took 437 to
-545 CPU-s a corner here and up to 642 s in the CI run of 447ae63. On 2 cores the same work would
-take about 65 minutes of simulation in turn; that was not run here.
+This run was made as `git clone -q . ../ci-clone && cd ../ci-clone && HOME=$(mktemp -d) bash
+.ci/run`, with shared/ beside the clone. The budget is 150 core-minutes and 30 minutes on 8 cores,
+and no single simulation run over 10 CPU-minutes. Earlier clean runs of the same benches took
+1344 s and 127.1 core-minutes (6736654) and 1505 s and 149.2 core-minutes (5d1adea), and of
+447ae63 (lo_block at a 10 ps cap) 1457 s and 132.0, so the CPU of identical work moves by up to
+17% from run to run on this machine. The table below gives each bench's runs in the run of
+973583b, with the CPU of one run as /proc showed it, sampled once a second while CI ran; the
+samples add up to 123.1 of the 129.3 core-minutes, and the rest is the flow bench (which runs in the
+OpenROAD flow's own folder), the sequencer bench, pytest and processes shorter than a second
+(follower_block and switch_block take under a second a run). The model bench at one corner runs
+five ngspice runs, at most two at once; together they took up to 642 CPU-s a corner in the run of
+447ae63. On 2 cores the same work would take about 65 to 75 minutes of simulation in turn; that
+was not run here.
 
 | Bench in CI | Runs | CPU of one run (s) | Core-minutes |
 |---|---|---|---|
-| mismatch | 34 | 57 to 76 | 38.2 |
-| model | 4 | 437 to 545 | 32.7 |
-| chain | 4 | 267 to 304 | 19.1 |
-| lo_block (crossed) | 11 | 33 to 45 | 7.3 |
-| mismatch (fault filter_wire_load_unit) | 4 | 51 to 81 | 4.6 |
-| lo_clock | 4 | 47 to 61 | 3.7 |
-| lo_block | 4 | 35 to 38 | 2.5 |
-| dctest (fault dctest_weak_follower) | 4 | 33 to 39 | 2.4 |
-| lo_block (fault lo90_end_pmos_narrow) | 4 | 29 to 41 | 2.3 |
-| noise | 1 | 80 | 1.3 |
-| rf_block | 8 | 7 to 10 | 1.2 |
-| dctest (fault dctest_open_switch) | 4 | 13 to 15 | 0.9 |
-| dctest (crossed) | 5 | 9 to 12 | 0.8 |
-| rf_block (fault detector_load_short) | 4 | 6 to 10 | 0.5 |
-| dctest | 4 | 6 to 7 | 0.4 |
-| bias_block | 2 | 2 | 0.1 |
-| signoff extraction, DRC and LVS (Magic, KLayout, netgen) | | | 2.3 |
+| mismatch | 34 | 59 to 80 | 39.7 |
+| model | 4 | 471 to 587 | 35.0 |
+| chain | 4 | 274 to 326 | 20.2 |
+| lo_block (crossed) | 11 | 34 to 44 | 7.4 |
+| lo_clock | 4 | 42 to 53 | 3.2 |
+| mismatch (fault filter_wire_load_unit) | 4 | 42 to 50 | 3.1 |
+| dctest (fault dctest_weak_follower) | 4 | 39 to 40 | 2.6 |
+| lo_block | 4 | 28 to 37 | 2.3 |
+| lo_block (fault lo90_end_pmos_narrow) | 4 | 26 to 28 | 1.8 |
+| noise | 1 | 85 | 1.4 |
+| dctest (fault dctest_open_switch) | 4 | 16 to 17 | 1.1 |
+| rf_block | 8 | 6 to 9 | 1.0 |
+| dctest (crossed) | 5 | 8 to 11 | 0.8 |
+| dctest | 4 | 8 to 9 | 0.6 |
+| rf_block (fault detector_load_short) | 4 | 6 to 7 | 0.4 |
+| bias_block | 2 | 1 | 0.0 |
+| signoff extraction, DRC and LVS (Magic, KLayout, netgen) | | | 2.4 |
 
 The side-by-side record of each step control against its reference setting is in
 doc/step_accuracy.md.

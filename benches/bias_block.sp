@@ -9,7 +9,8 @@ Rsupply vsup vdd 0.2
 Iref vdd iref pwl(0 0 5n 10u {tstep} 10u {tstep+tedge} 10.5u)
 
 * BIAS UNDER TEST
-Xbias iref nbias vcmbb vgm vcas vdetb vdd 0 bias_gen
+Xbias iref nbias vcmbb vgm vcas vdetb 0 vdd vgmm vcasm ibm vdd 0 bias_gen
+Ribm ibm 0 10k ; stands in for lo_mid's bias input
 
 * FOLLOWER SINKS ON NBIAS
 * The followers take their gates through the 3 kohm sources and the filters, as

@@ -38,6 +38,7 @@ Rtest test vss 1k
 Rstep step vss 1k
 Rrstb rstb vdd 1k
 Rloen loen vdd 1k
+Rband band vss 1k
 
 * BASEBAND, 3 KOHM EACH SIDE ON VCMBB
 * Q lags I by 90 deg, so the wanted tone is the upper sideband.
@@ -52,13 +53,14 @@ Rqn sqn bbqn 3k
 
 * LOADS
 Rload rfout 0 50
+Rloadm rfoutm 0 50
 * A DC meter of 10 Mohm reads VDET. The pad's capacitance would only lengthen the wait for a
 * settled reading, not change it, so it is left out; chain_post.py shows each reading settled.
 Rmeter vdet 0 10meg
 Ratbp atbp vss 1meg
 Ratbn atbn vss 1meg
 
-Xdut vdd vss bbip bbin bbqp bbqn vcmbb iref clkp clkn rfout vdet test step rstb loen atbp atbn recqmod
+Xdut vdd vss bbip bbin bbqp bbqn vcmbb iref clkp clkn rfout vdet test step rstb loen atbp atbn band rfoutm recqmod
 
 * SWITCH TURN-ON PROBE
 * A device of the switch's size with source and drain at the follower outputs' common mode and

@@ -19,7 +19,7 @@ from model import qmod, spectrum  # noqa: E402
 
 def spectrum_plot(folder, target):
     data = spectrum.read_wrdata(folder / "rfout.txt")
-    tones = spectrum.tone_amplitudes(data[:, 0], data[:, 1], chain_post.WINDOW_START)
+    tones = spectrum.tone_amplitudes(data[:, 0], data[:, 1], chain_post.LOW.window_start)
     bins = np.arange(len(tones))
     frequency = bins * qmod.F_BB / 1e6
     power = np.array([spectrum.tone_dbm(tone) for tone in tones])

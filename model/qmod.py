@@ -10,6 +10,9 @@ F_LO = F_CLOCK / 2
 F_BB = F_CLOCK / 256
 F_IMAGE_BEAT = 2 * F_LO - 2 * F_BB  # LO third-harmonic image less the wanted tone
 F_WANTED_DOUBLE = 2 * F_LO + 2 * F_BB
+# The mid band's clock is 704 times the tone, so one baseband period holds 352 LO periods.
+F_CLOCK_MID = 704 * F_BB
+F_LO_MID = F_CLOCK_MID / 2
 NOISE_OFFSET = 31e6
 LOAD_OHM = 50.0
 SOURCE_OHM = 3e3

@@ -1,5 +1,5 @@
 .subckt recqmod VDD VSS BBIP BBIN BBQP BBQN VCMBB IREF CLKP CLKN RFOUT VDET
-+ TEST STEP RSTB LOEN ATBP ATBN
++ TEST STEP RSTB LOEN ATBP ATBN BAND RFOUTM
 
 * BASEBAND
 Xfilter_i BBIP BBIN FIP FIN VSS bb_rcfilter
@@ -24,14 +24,25 @@ XDQN OQN VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1034.55 perim=219.
 Xgm RFP RFN VGM VCAS OUTP OUTN VSS gm_cascode
 Xtank OUTP OUTN VDD rf_tank
 Xbalun OUTP OUTN RFOUT VSS rf_balun
-Xdet OUTP OUTN VDETB VDET VDD VSS power_det
+Xdet OUTP OUTN VDETB VDETL VDD VSS power_det
 
 * LO
-Xdiv CLKP CLKN STEP TEST RSTB I IB Q QB VDD VSS lo_divider
-Xgate I IB Q QB LOEN LO0 LO90 LO180 LO270 VDD VSS lo_gate
+Xdiv CLKP CLKN STEP TEST RSTBL I IB Q QB VDD VSS lo_divider
+Xgate I IB Q QB LOENL LO0 LO90 LO180 LO270 VDD VSS lo_gate
+
+* MID BAND
+Xmixm OIP OIN OQP OQN RFMP RFMN LOM0 LOM90 LOM180 LOM270 VSS mixer_switches_mid
+Xgmm RFMP RFMN VGMM VCASM OUTMP OUTMN VSS gm_mid
+Xtankm OUTMP OUTMN VDD rf_tank_mid
+Xbalunm OUTMP OUTMN RFOUTM VSS rf_balun_mid
+Xdetm OUTMP OUTMN VDETB VDETM VDD VSS power_det
+Xlom CLKP CLKN ENM IBM LOM0 LOM90 LOM180 LOM270 VDD VSS lo_mid
+
+* BAND SELECT
+Xband BAND LOEN RSTB BANDB LOENL RSTBL ENM VDETL VDETM VDET VDD VSS band_ctrl
 
 * BIAS
-Xbias IREF NBIAS VCMBB VGM VCAS VDETB VDD VSS bias_gen
+Xbias IREF NBIAS VCMBB VGM VCAS VDETB BAND BANDB VGMM VCASM IBM VDD VSS bias_gen
 
 * ESTIMATED WIRE LOADS
 * Filter outputs run about 40 um to the follower gates
@@ -65,4 +76,15 @@ Cw_nbias NBIAS VSS 10f
 Cw_vgm VGM VSS 10f
 Cw_vcas VCAS VSS 10f
 Cw_vdetb VDETB VSS 5f
+* Mid-band RF node, LO phases and bias lines, as the low band's
+Cw_rfmp RFMP VSS 12f
+Cw_rfmn RFMN VSS 12f
+Cw_lom0 LOM0 VSS 20f
+Cw_lom90 LOM90 VSS 20f
+Cw_lom180 LOM180 VSS 20f
+Cw_lom270 LOM270 VSS 20f
+Cw_outmp OUTMP VSS 20f
+Cw_outmn OUTMN VSS 20f
+Cw_vgmm VGMM VSS 10f
+Cw_vcasm VCASM VSS 10f
 .ends recqmod

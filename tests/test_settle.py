@@ -119,3 +119,57 @@ def test_reading_drift_needs_two_spans():
 def test_reading_mean_of_a_ramp():
     time = np.arange(0, 100e-9, 5e-12)
     assert settle.reading_mean(time, 2 * time / 100e-9, 20e-9, 60e-9) == pytest.approx(0.8, rel=1e-6)
+
+
+# BAND CHANGE
+def _tone_after(change, tau, amplitude=0.5, frequency=1.925e9, stop=300e-9):
+    time = np.linspace(0, stop, 60001)
+    envelope = np.where(time < change, 0.0, amplitude * (1 - np.exp(-(time - change) / tau)))
+    return time, envelope * np.sin(2 * np.pi * frequency * time)
+
+
+def test_rms_envelope_of_a_sine_is_its_peak_over_root_two():
+    time = np.linspace(0, 50e-9, 20001)
+    centres, envelope = settle.rms_envelope(time, 0.4 * np.sin(2 * np.pi * 1e9 * time), 5e-9)
+    assert np.allclose(envelope, 0.4 / np.sqrt(2), rtol=1e-3)
+
+
+def test_recovery_of_a_rising_tone_is_near_its_1db_time():
+    # 1 dB under final at 1 - exp(-t/tau) = 10^(-1/20), t = 2.22 tau
+    time, value = _tone_after(50e-9, 10e-9)
+    result = settle.recovery_ns(time, value, 50e-9, 250e-9, 300e-9, 2e-9)
+    assert 21 < result < 24
+
+
+def test_recovery_doubles_with_the_time_constant():
+    time, value = _tone_after(50e-9, 20e-9)
+    slow = settle.recovery_ns(time, value, 50e-9, 250e-9, 300e-9, 2e-9)
+    time, value = _tone_after(50e-9, 10e-9)
+    fast = settle.recovery_ns(time, value, 50e-9, 250e-9, 300e-9, 2e-9)
+    assert 1.8 < slow / fast < 2.2
+
+
+def test_recovery_counts_from_the_change_not_from_zero():
+    time, value = _tone_after(100e-9, 10e-9)
+    assert 21 < settle.recovery_ns(time, value, 100e-9, 250e-9, 300e-9, 2e-9) < 24
+
+
+def test_unsettled_or_silent_output_fails():
+    time, value = _tone_after(50e-9, 10e-9)
+    late_step = np.where(time < 270e-9, 0.5, 1.0) * value
+    with pytest.raises(WaveformError):
+        settle.recovery_ns(time, late_step, 50e-9, 250e-9, 300e-9, 2e-9)
+    with pytest.raises(WaveformError):
+        settle.recovery_ns(time, 0 * value, 50e-9, 250e-9, 300e-9, 2e-9)
+    with pytest.raises(WaveformError):
+        settle.recovery_ns(time, value, 260e-9, 250e-9, 300e-9, 2e-9)
+
+
+def test_level_dbc_reads_a_tenth_as_minus_20_db_in_both_orders():
+    time = np.linspace(0, 20e-9, 8001)
+    big = np.sin(2 * np.pi * 1e9 * time)
+    small = 0.1 * np.sin(2 * np.pi * 0.7e9 * time)
+    assert settle.level_dbc(time, small, big, 5e-9, 15e-9) == pytest.approx(-20, abs=0.1)
+    assert settle.level_dbc(time, big, small, 5e-9, 15e-9) == pytest.approx(20, abs=0.1)
+    with pytest.raises(WaveformError):
+        settle.level_dbc(time, small, big, 5e-9, 25e-9)

@@ -44,7 +44,10 @@ Cmeter vdet 0 10p
 Iatbp atbp vss 1e-05
 Iatbn atbn vss 1e-05
 
-Xdut vdd vss bbip bbin bbqp bbqn vcmbb iref clkp clkn rfout vdet test step rstb loen atbp atbn recqmod
+Vband band_src 0 {0 * vdd}
+Rband band_src band 1k
+Rloadm rfoutm 0 50
+Xdut vdd vss bbip bbin bbqp bbqn vcmbb iref clkp clkn rfout vdet test step rstb loen atbp atbn band rfoutm recqmod
 .control
 tran 1e-09 1.3e-06
 wrdata dctest.txt v(atbp) v(atbn) v(hold) v(loen) v(phase1) v(phase0) v(test) v(step) v(rstb) v(done)

@@ -15,13 +15,15 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # The lanes follow the cores that the machine has. From four cores up, two lanes
-# run side by side: recqmod on all but two, the other configurations one after
-# another on two. Under four, every configuration runs in turn on all cores.
+# run side by side: recqmod on all the cores, the other configurations one after
+# another on two more. The second lane ends well before recqmod's, and its cores
+# would stand idle for the rest of the run if recqmod left them free. Under four,
+# every configuration runs in turn on all cores.
 # The runs must not inherit this make's job server, because the flow bench
 # calls the OpenROAD flow's own make.
 CORES := $(shell nproc)
 WIDE := $(shell [ $(CORES) -ge 4 ] && echo yes)
-MAIN_CORES := $(if $(WIDE),$(shell echo $$(( $(CORES) - 2 ))),$(CORES))
+MAIN_CORES := $(CORES)
 OTHER_CORES := $(if $(WIDE),2,$(CORES))
 SIGNOFF_OTHERS := $(filter-out signoff/recqmod.toml,$(CONFIGS))
 SIGNOFF_RUN = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run
@@ -108,6 +110,14 @@ LEG_SKEWS ?= -30e-12,0,10e-12,20e-12,30e-12,60e-12
 legs: layout
 	signoff sim $(CONFIG) chain --corner tt,ss_cold --at skew=$(LEG_SKEWS) -j 4 --out build/legs
 	$(PYTHON) doc/records.py legs build/legs/spec/values.csv
+
+# Mid-band chain across the band at tt and ss_hot: f_LO of 1750, 1848, 1925 and 1980 MHz
+# (the clock at 640, 676, 704 and 724 times the tone; not part of check)
+.PHONY: mid-sweep
+MID_CLOCK_RATIOS ?= 640,676,704,724
+mid-sweep: layout
+	signoff sim $(CONFIG) chain_mid --corner tt,ss_hot --at clock_ratio=$(MID_CLOCK_RATIOS) -j 4 --out build/mid_sweep
+	$(PYTHON) doc/records.py band build/mid_sweep/spec/values.csv
 
 # Step control of CI against the reference setting, side by side: the chain and the
 # model bench at tt and ss_hot, and the first mismatch samples at ss_cold up to the

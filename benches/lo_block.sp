@@ -30,6 +30,10 @@ Renable enable_source LOEN 1k
 Xdivider CLKP CLKN STEP TEST RSTB I IB Q QB VDD 0 lo_divider
 Xgate I IB Q QB LOEN LO0 LO90 LO180 LO270 VDD 0 lo_gate
 
+* MID-BAND LO ON THE SAME PINS, HELD OFF AS IN THE LOW BAND
+Imid VDD mid_bias 20u
+Xmid CLKP CLKN 0 mid_bias LOM0 LOM90 LOM180 LOM270 VDD 0 lo_mid
+
 * MIXER SWITCH LOAD, TWO SWITCHES AND 20 FF OF WIRE ON EVERY PHASE
 Vswitch switch_bias 0 0.35
 Xload0a switch_bias LO0 switch_bias 0 sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38

@@ -70,6 +70,12 @@ Xgate_a I_A IB_A Q_A QB_A LOEN LO0_A LO90_A LO180_A LO270_A VDD 0 lo_gate
 Xdivider_b CLKP_B CLKN_B STEP TEST RSTB I_B IB_B Q_B QB_B VDD 0 lo_divider
 Xgate_b I_B IB_B Q_B QB_B LOEN LO0_B LO90_B LO180_B LO270_B VDD 0 lo_gate
 
+* MID-BAND LO ON THE SAME PINS, HELD OFF AS IN THE LOW BAND
+Imid_a VDD mid_bias_a 20u
+Xmid_a CLKP_A CLKN_A 0 mid_bias_a LOM0_A LOM90_A LOM180_A LOM270_A VDD 0 lo_mid
+Imid_b VDD mid_bias_b 20u
+Xmid_b CLKP_B CLKN_B 0 mid_bias_b LOM0_B LOM90_B LOM180_B LOM270_B VDD 0 lo_mid
+
 * MIXER SWITCH LOAD, TWO SWITCHES AND 20 FF OF WIRE ON EVERY PHASE
 * The switches' source and drain sit at 0.35 V, the follower output level of the design.
 Vswitch switch_bias 0 0.35

@@ -4,6 +4,7 @@
     python3 doc/records.py lte RUN/spec/lte/tt/command.log RUN/spec/lte/ff_hot/command.log
     python3 doc/records.py duty build/duty/spec/values.csv
     python3 doc/records.py legs build/legs/spec/values.csv
+    python3 doc/records.py band build/mid_sweep/spec/values.csv
     python3 doc/records.py accuracy build/accuracy/spec build/accuracy_mismatch/spec
 """
 
@@ -145,35 +146,50 @@ def duty_table(path, row="image_rejection"):
     return "\n".join(out)
 
 
-def legs_table(path, first="image_rejection"):
-    """One line a row and corner, one column a clock-leg skew, from runs made with --at skew=..."""
+def parameter_table(path, parameter, first, heading):
+    """One line a row and corner, one column a value of the parameter, from runs made with --at."""
     table = {}
     units = {}
+    pattern = re.compile(rf"(\S+) {parameter}=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
     for name, samples in read_values(path).items():
         for value, where, unit in samples:
-            match = re.fullmatch(r"(\S+) skew=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", where)
+            match = pattern.fullmatch(where)
             if match is None:
-                raise RecordError(f"{path}: {name} at {where!r} has no skew")
-            skew = float(match.group(2))
+                raise RecordError(f"{path}: {name} at {where!r} has no {parameter}")
+            setting = float(match.group(2))
             line = table.setdefault(name, {}).setdefault(match.group(1), {})
-            if skew in line:
+            if setting in line:
                 raise RecordError(f"{path}: {name} at {where!r} twice")
-            line[skew] = value
+            line[setting] = value
             units[name] = unit
     if first not in table:
         raise RecordError(f"{path}: no values for {first}")
-    skews = sorted({skew for row in table.values() for line in row.values() for skew in line})
-    out = ["| Row | Corner | " + " | ".join(f"{1e12 * skew:g} ps" for skew in skews) + " |",
-           "|---|---|" + "---|" * len(skews)]
+    settings = sorted({setting for row in table.values() for line in row.values() for setting in line})
+    out = ["| Row | Corner | " + " | ".join(heading(setting) for setting in settings) + " |",
+           "|---|---|" + "---|" * len(settings)]
     for name in [first] + sorted(set(table) - {first}):
         for corner in sorted(table[name]):
             line = table[name][corner]
-            missing = [f"{1e12 * skew:g} ps" for skew in skews if skew not in line]
+            missing = [heading(setting) for setting in settings if setting not in line]
             if missing:
                 raise RecordError(f"{path}: {name} at {corner} has no value at {', '.join(missing)}")
             label = f"{name} ({units[name]})" if units[name] else name
-            out.append(f"| {label} | {corner} | " + " | ".join(f"{line[skew]:.4g}" for skew in skews) + " |")
+            out.append(f"| {label} | {corner} | " + " | ".join(f"{line[setting]:.4g}" for setting in settings) + " |")
     return "\n".join(out)
+
+
+def legs_table(path, first="image_rejection"):
+    """The clock-leg record, from runs made with --at skew=..."""
+    return parameter_table(path, "skew", first, lambda skew: f"{1e12 * skew:g} ps")
+
+
+# The mid band's clock is a whole number of baseband tones of 5.46875 MHz.
+TONE_HZ = 1.4e9 / 256
+
+
+def band_table(path, first="wanted_power_mid"):
+    """The mid band across its f_LO, from runs made with --at clock_ratio=..."""
+    return parameter_table(path, "clock_ratio", first, lambda ratio: f"{ratio / 2 * TONE_HZ / 1e6:.1f} MHz")
 
 
 # STEP CONTROL ACCURACY
@@ -281,6 +297,8 @@ def main(argv):
         print(duty_table(argv[2]))
     elif len(argv) == 3 and argv[1] == "legs":
         print(legs_table(argv[2]))
+    elif len(argv) == 3 and argv[1] == "band":
+        print(band_table(argv[2]))
     elif len(argv) >= 3 and argv[1] == "accuracy":
         table, outside = accuracy_table(argv[2:])
         print(table)
@@ -288,7 +306,7 @@ def main(argv):
             raise SystemExit(f"outside their tolerance: {'; '.join(outside)}")
     else:
         raise SystemExit("usage: records.py mismatch VALUES.csv | records.py lte COMMAND.log ... | "
-                         "records.py duty VALUES.csv | records.py legs VALUES.csv | "
+                         "records.py duty VALUES.csv | records.py legs VALUES.csv | records.py band VALUES.csv | "
                          "records.py accuracy SPEC_FOLDER ...")
 
 

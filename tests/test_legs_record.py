@@ -53,3 +53,16 @@ def test_legs_table_refuses_a_bad_record(name):
 def test_legs_table_refuses_a_missing_file(tmp_path):
     with pytest.raises(OSError):
         records.legs_table(tmp_path / "values.csv")
+
+
+# MID-BAND SWEEP
+def test_band_table_heads_each_column_with_its_lo_frequency():
+    table = records.band_table(CASES / "band_values.csv").splitlines()
+    assert table[0] == "| Row | Corner | 1750.0 MHz | 1979.7 MHz |"
+    assert table[2] == "| wanted_power_mid (dBm) | tt | -6.8 | -7.9 |"
+    assert table[3] == "| image_rejection_mid (dBc) | tt | 41.5 | 38.2 |"
+
+
+def test_band_table_refuses_runs_without_a_clock_ratio():
+    with pytest.raises(records.RecordError):
+        records.band_table(CASES / "legs_values.csv")

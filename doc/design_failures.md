@@ -126,3 +126,17 @@ which puts the first-cut design at -147.7 dBc/Hz.
 - **Model counter-IM3 by phase.** Adding the transconductor term and the path HD3 as phasors, with the LO third-harmonic image measured from the path curves (0.266 at 27.7 deg at tt), moved the model's agreement to 4.9, 3.9, 1.2 and 5.9 dB at tt, ss_hot, ss_cold and ff_hot, against 1.8, 3.1, 0.8 and 2.9 dB for the worst-phase sum. The terms themselves are off: the chain's transconductor product (RFOUT's counter-to-wanted ratio less the RF node's) reads -57.2 dBc at tt, while the model's transconductor term reads -66.8 dBc, and its path term -68.6 dBc against the chain's -85.3 dBc at the RF node. The row stays in signoff/pending.
 - **LO block at a 10 ps cap.** The first relaxed lo_block kept its gap within 0.14 deg of the 2 ps cap at tt, ff_hot and fs_hot_hv, the corners run side by side, but CI then read 0.89 deg at ff_cold_hv, where the 2 ps cap reads 2.29 deg. The cap is 5 ps, which holds the gap within 0.06 deg at all fifteen locked and crossed corners, and the side-by-side record now covers every corner of the row.
 - **Clock-leg record at CI's step control.** At tt the chain at the 20 ps cap read 47.0 dBc of image rejection with 20 ps of leg skew, above its 46.6 dBc at 10 ps, while the 5 ps cap reads 41.2 and 47.3 dBc. The accuracy record holds image rejection within 1 dB at the nominal clock, where the image is near -68 dBc, but with an image near -40 dBc the coarse step is off by up to 5.8 dB. The clock-leg and duty points behind the datasheet's statements were run again at the 5 ps cap, where CI's step control reads up to 1.3 dB high.
+
+## Mid band
+
+- **Clock corners cost the mid chain's time.** With pulse sources at 3.85 GHz the mid chain took 123,516 timepoints in 533 ns, because ngspice restarts from a tiny step at every corner of a pulse, four times a clock period. The mid benches drive the clock pins with a square wave of rounded edges (tanh of a sine, about 23 ps from 10 to 90%), which has no breakpoints, and the same run took 26,698 timepoints.
+- **Detector reading and the image beat.** With a first-cut LO whose phases overlapped, the mid chain's image rejection was 38.8 dBc at tt, and VDET rippled by about 10 mV at twice the tone (the envelope of the wanted tone and its image), which the full-scale reading took for a 6.4 mV drift.
+- **IBIAS starved at ss_cold.** An nMOS switch in series with lo_mid's reference current had only 0.8 V of gate drive, and the tails ran at 20 to 30% of their target. The reference passes a transmission gate.
+- **IBIAS pin at 67 V.** With EN low an ideal current source drove the open pin far above the supply. The pin is parked at VDD while the LO is off, so the mirror that feeds it carries no current.
+- **Balanced latches after the start.** The tail gates took over 10 ns to charge from 20 uA, and the latches then sat balanced. A second mirror at eight times IBIAS charges the tails, and a bleed presets the latches.
+- **Tail current spread.** Mirrors at L = 0.15 spread the tail current by a factor of two across the corners. The tails are at L = 0.3 and the reference at L = 0.5.
+- **Current-mode pulses into CMOS.** Current-mode pulse outputs with select devices stacked on top cannot fall below about VDD - 0.9 V, so a CMOS inverter cannot sense them. A comparator per phase cost 2.2 mA, gave no pulse at ss_cold and ss_hot, and widened the pulses by 15 to 30 deg at tt and ff_hot, where adjacent phases overlapped.
+- **Balun moved by the MIM corner.** A 48 nH tank coil with the lattice at 1.85 GHz and 3 pF DC blocks gave -8.9 dBm at tt and 2.0 dB across the band at ff_hot. The tank and the lattice are stagger-tuned above the band with small DC blocks that take part in the match.
+- **Tank read through the ammeters.** Reading gm and the tank's response from the drain ammeters counted the cascode drains' capacitive current, and the tank seemed to peak at 2.0 GHz instead of 1.76 GHz. gm is read at 200 MHz and the tank from a current injected at its nodes.
+- **Ron from the operating point.** 1/gds of a switch read 17.8 ohm and missed the terminal resistances. Ron is read with 10 uA into the RF node (20.4 ohm at tt).
+- **Mirror headroom for VCASM.** VCASM at 1.45 V left 0.17 V across the mid transconductor's bias mirror at ss_cold. The resistor between VCASM and VGMM is 2.2 kohm, which costs 0.08 dB of wanted power against a higher VCASM.

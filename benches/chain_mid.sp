@@ -78,11 +78,14 @@ altermod xdut.xdqp:diodeint rs=900
 altermod xdut.xdqn:diodeint rs=900
 altermod xdut.xbias.xdcm:diodeint rs=900
 * STEP CONTROL
+* A 20 ps cap on KLU at the default truncation tolerance keeps every figure within the side-by-side
+* record's tolerances of the 5 ps cap at tt (image rejection 60.48 against 60.62 dBc, LO gap 8.37
+* against 9.07 deg). The low band's trtol = 20 skews the mid LO's pulses by about 1 deg here and
+* reads image rejection near 39 dBc, so the mid chain keeps trtol at 7.
 if reference
   tran 5p $&tstop 0 5p
 else
   option klu
-  option trtol=20
   tran 20p $&tstop 0 20p
 end
 meas tran isupply avg i(vsupply) from=$&twin to=$&tend

@@ -156,9 +156,15 @@ def run_ngspice(corner, name, text, names, timeout=3000):
 
 
 # STIMULUS
-def top_instance():
-    return ("Xdut vdd vss bbip bbin bbqp bbqn vcmbb iref clkp clkn rfout vdet test step rstb loen "
-            "atbp atbn recqmod")
+def top_instance(band=0):
+    """The whole circuit, with BAND from a CMOS-level source through 1 kohm and RFOUTM on 50 ohm."""
+    return "\n".join([
+        f"Vband band_src 0 {{{band} * vdd}}",
+        "Rband band_src band 1k",
+        "Rloadm rfoutm 0 50",
+        "Xdut vdd vss bbip bbin bbqp bbqn vcmbb iref clkp clkn rfout vdet test step rstb loen "
+        "atbp atbn band rfoutm recqmod",
+    ])
 
 
 def supply():
@@ -175,24 +181,32 @@ def controls(test, step, rstb, loen):
     return "\n".join(lines)
 
 
-def released_controls():
-    """Test mode off at 1 ns, reset and LOEN held low for the op and released at 2 ns."""
+def released_controls(release="2n", released="2.1n"):
+    """Test mode off at 1 ns, reset and LOEN held low for the op and released (2 ns unless given,
+    as deck text, with the edge's end)."""
     return "\n".join([
         "Vtest test_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)",
         "Vstep step_src 0 0",
-        "Vrstb rstb_src 0 pwl(0 0 2n 0 2.1n {vdd})",
-        "Vloen loen_src 0 pwl(0 0 2n 0 2.1n {vdd})",
+        f"Vrstb rstb_src 0 pwl(0 0 {release} 0 {released} {{vdd}})",
+        f"Vloen loen_src 0 pwl(0 0 {release} 0 {released} {{vdd}})",
         "Rtest test_src test 1k", "Rstep step_src step 1k", "Rrstb rstb_src rstb 1k",
         "Rloen loen_src loen 1k",
     ])
 
 
-def clock(start=None):
-    """1.4 GHz clock through 50 ohm, or held with CLKP low when start is None."""
+def clock(start=None, frequency="1.4e9", edge="40p"):
+    """Clock through 50 ohm (1.4 GHz unless a frequency is given, as deck text), or held with CLKP
+    low when start is None."""
     if start is None:
         return "\n".join(["Vclkp clkp_src 0 0", "Vclkn clkn_src 0 {vdd}",
                           "Rclkp clkp_src clkp 50", "Rclkn clkn_src clkn 50"])
-    pulse = "40p 40p {0.5/1.4e9 - 40p} {1/1.4e9}"
+    try:
+        positive = float(frequency) > 0
+    except ValueError:
+        positive = False
+    if not positive:
+        raise BenchError(f"clock frequency {frequency!r} is not a positive number")
+    pulse = f"{edge} {edge} {{0.5/{frequency} - {edge}}} {{1/{frequency}}}"
     return "\n".join([f"Vclkp clkp_src 0 pulse(0 {{vdd}} {start} {pulse})",
                       f"Vclkn clkn_src 0 pulse({{vdd}} 0 {start} {pulse})",
                       "Rclkp clkp_src clkp 50", "Rclkn clkn_src clkn 50"])
@@ -285,6 +299,32 @@ def held_body():
         baseband(ac=True),
         loads(),
         top_instance(),
+    ])
+
+
+MID_PHASES = ("lom0", "lom90", "lom180", "lom270")
+
+
+def check_mid_hold(values, vdd):
+    """LOM0 at VDD and every other phase under 50 mV, or the held pair is not the one meant."""
+    if values["lom0_v"] < 0.9 * vdd:
+        raise BenchError(f"LOM0 is not held at VDD: {values['lom0_v']} V")
+    high = {phase: values[f"{phase}_v"] for phase in MID_PHASES[1:] if not values[f"{phase}_v"] < 0.05}
+    if high:
+        raise BenchError(f"LO phases above 50 mV beside the held LOM0: {high}")
+
+
+# The mid band's LO generator has no test mode. With LOEN low it holds every phase low, and a
+# bench source then forces LOM0 to VDD over the driver's pull-down, so the LOM0 switch pair is on.
+def held_mid_body():
+    return "\n".join([
+        supply(),
+        controls(test=0, step=0, rstb=0, loen=0),
+        clock(None),
+        baseband(ac=True),
+        loads(),
+        "Vhold xdut.lom0 0 {vdd}",
+        top_instance(band=1),
     ])
 
 

@@ -170,9 +170,10 @@ def test_fit_sweeps_sit_on_the_full_grid():
 def test_chain_record_must_end_with_the_windows(tmp_path):
     import chain_post
 
-    time = np.linspace(0, chain_post.RUN_END + 3e-12, 2000)
+    time = np.linspace(0, chain_post.LOW.run_end + 3e-12, 2000)
     chain_post.check_run_end(time)
     with pytest.raises(lo.WaveformError):
-        chain_post.check_run_end(time[time < chain_post.RUN_END - 1e-9])
+        chain_post.check_run_end(time[time < chain_post.LOW.run_end - 1e-9])
     with pytest.raises(lo.WaveformError):
-        chain_post.check_run_end(np.linspace(0, chain_post.RUN_END + 100e-9, 2000))
+        chain_post.check_run_end(np.linspace(0, chain_post.LOW.run_end + 100e-9, 2000))
+

@@ -1,0 +1,119 @@
+Recqmod path gain and LO windows
+.include /HEADER
+.include /NETLIST
+.include $ROOT/spice/recqmod.spice
+Vground vss 0 0
+Cdecouple vdd 0 2n
+Vsupply vsup 0 {vdd}
+Iref vdd iref 10u
+Rsupply vsup vdd 0.2
+Vtest test_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+Vstep step_src 0 0
+Vrstb rstb_src 0 pwl(0 0 2n 0 2.1n {vdd})
+Vloen loen_src 0 pwl(0 0 2n 0 2.1n {vdd})
+Rtest test_src test 1k
+Rstep step_src step 1k
+Rrstb rstb_src rstb 1k
+Rloen loen_src loen 1k
+Vclkp clkp_src 0 pulse(0 {vdd} 3e-09 40p 40p {0.5/1.4e9 - 40p} {1/1.4e9})
+Vclkn clkn_src 0 pulse({vdd} 0 3e-09 40p 40p {0.5/1.4e9 - 40p} {1/1.4e9})
+Rclkp clkp_src clkp 50
+Rclkn clkn_src clkn 50
+.param abb={0.1*sqrt(2)/2} fbb={1.4e9/256}
+Bip sip_mid 0 V = v(vcmbb) +0 * sin(2 * pi * fbb * time)
+Vacip sip sip_mid dc 0 ac 0.5
+Rip sip bbip 3k
+Bin sin_mid 0 V = v(vcmbb) -0 * sin(2 * pi * fbb * time)
+Vacin sin sin_mid dc 0 ac 0.5 180
+Rin sin bbin 3k
+Bqp sqp_mid 0 V = v(vcmbb) -0 * cos(2 * pi * fbb * time)
+Vacqp sqp sqp_mid dc 0 ac 0.5
+Rqp sqp bbqp 3k
+Bqn sqn_mid 0 V = v(vcmbb) +0 * cos(2 * pi * fbb * time)
+Vacqn sqn sqn_mid dc 0 ac 0.5 180
+Rqn sqn bbqn 3k
+Rload rfout 0 50
+Cmeter vdet 0 10p
+Ratbp atbp vss 1meg
+Ratbn atbn vss 1meg
+Vband band_src 0 {0 * vdd}
+Rband band_src band 1k
+Rloadm rfoutm 0 50
+Xdut vdd vss bbip bbin bbqp bbqn vcmbb iref clkp clkn rfout vdet test step rstb loen atbp atbn band rfoutm recqmod
+.control
+set num_threads=1
+set wr_singlescale
+altermod xdut.xdip:diodeint rs=900
+altermod xdut.xdin:diodeint rs=900
+altermod xdut.xdqp:diodeint rs=900
+altermod xdut.xdqn:diodeint rs=900
+altermod xdut.xbias.xdcm:diodeint rs=900
+option noinit
+op
+let lo0_v = v(xdut.lo0)
+let lo90_v = v(xdut.lo90)
+let lo180_v = v(xdut.lo180)
+let lo270_v = v(xdut.lo270)
+let offset_i_v = v(xdut.oip) - v(xdut.oin)
+let offset_q_v = v(xdut.oqp) - v(xdut.oqn)
+echo "lo0_v = $&lo0_v"
+echo "lo90_v = $&lo90_v"
+echo "lo180_v = $&lo180_v"
+echo "lo270_v = $&lo270_v"
+echo "offset_i_v = $&offset_i_v"
+echo "offset_q_v = $&offset_q_v"
+ac lin 1 1000.0 1000.0
+let low_i = mag(v(xdut.oip) - v(xdut.oin))
+let low_q = mag(v(xdut.oqp) - v(xdut.oqn))
+ac lin 1 5468750.0 5468750.0
+let gain_i = v(xdut.oip) - v(xdut.oin)
+let gain_q = v(xdut.oqp) - v(xdut.oqn)
+let baseband_i_mag = mag(gain_i)
+let gain_i_mag = mag(gain_i) / ac1.low_i
+let gain_q_mag = mag(gain_q) / ac1.low_q
+let gain_i_deg = 180 / pi * cph(gain_i)
+let gain_q_deg = 180 / pi * cph(gain_q)
+echo "gain_i_mag = $&gain_i_mag"
+echo "gain_q_mag = $&gain_q_mag"
+echo "gain_i_deg = $&gain_i_deg"
+echo "gain_q_deg = $&gain_q_deg"
+echo "baseband_i_mag = $&baseband_i_mag"
+alter vacip ac = 0
+alter vacin ac = 0
+alter vacqp ac = 0
+alter vacqn ac = 0
+alter vacip dc = 0
+alter vacin dc = 0
+alter vacqp dc = 0
+alter vacqn dc = 0
+alter vacip dc = 0.03
+alter vacin dc = -0.03
+tran 4p 1.7628571428571428e-08 0 4p
+wrdata rf0.txt v(xdut.rfp) v(xdut.rfn)
+wrdata lo.txt v(xdut.lo0) v(xdut.lo90) v(xdut.lo180) v(xdut.lo270)
+alter vacip dc = 0
+alter vacin dc = 0
+alter vacqp dc = 0
+alter vacqn dc = 0
+alter vacip dc = -0.03
+alter vacin dc = 0.03
+tran 4p 1.7628571428571428e-08 0 4p
+wrdata rf1.txt v(xdut.rfp) v(xdut.rfn)
+alter vacip dc = 0
+alter vacin dc = 0
+alter vacqp dc = 0
+alter vacqn dc = 0
+alter vacqp dc = 0.03
+alter vacqn dc = -0.03
+tran 4p 1.7628571428571428e-08 0 4p
+wrdata rf2.txt v(xdut.rfp) v(xdut.rfn)
+alter vacip dc = 0
+alter vacin dc = 0
+alter vacqp dc = 0
+alter vacqn dc = 0
+alter vacqp dc = -0.03
+alter vacqn dc = 0.03
+tran 4p 1.7628571428571428e-08 0 4p
+wrdata rf3.txt v(xdut.rfp) v(xdut.rfn)
+.endc
+.end

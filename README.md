@@ -1,21 +1,30 @@
 # Recqmod
 
-Recqmod is a 700 MHz direct-conversion quadrature modulator IP on SKY130 for the LTE uplink
-of a wearable. It takes I and Q baseband through a passive RC filter and source followers into
-25%-duty passive switches, which drive a source-degenerated cascode transconductor on a lumped
-resonant load. A lumped balun outside the core matches it to 50 ohm, and a squaring detector
-gives the production tester a DC reading. The LO comes from a latch-pair divider and AND gates
-clocked at 1.4 GHz. In test mode a SystemVerilog sequencer holds each LO phase in turn, so that a
-DC tester reading the RF node through the ATB pins finds an open switch or a weak follower. The technique follows Kihara et al., "A Multiband LTE SAW-Less CMOS
-Transmitter with Source-Follower-Driven Passive Mixers, Envelope-Trackable RF-PGAs, and Marchand
-Baluns", section 3.1.
+Recqmod is a direct-conversion quadrature modulator IP on SKY130 for the LTE uplink of a wearable.
+It serves two bands, one at a time, selected by the BAND pin: the low band at 700 MHz (RFOUT) and
+the mid band from 1710 to 1980 MHz (RFOUTM, LTE bands 1, 2, 3, 4, 25 and 66). Each baseband pair
+passes a passive RC filter and a source follower, and the followers drive two quads of 25%-duty
+passive switches, one for each band. Each quad drives its own source-degenerated cascode
+transconductor on a lumped resonant load, a lumped balun outside the core matches it to 50 ohm,
+and a squaring detector on each tank gives the production tester a DC reading at VDET through pass
+gates that BAND sets. The low band's LO comes from a latch-pair divider and AND gates clocked at
+1.4 GHz, the mid band's from a current-mode divider and clock-gated drivers clocked at 3.42 to
+3.96 GHz. In test mode a SystemVerilog sequencer holds each low-band LO phase in turn, so that a DC
+tester reading the RF node through the ATB pins finds an open switch or a weak follower. The
+technique follows Kihara et al., "A Multiband LTE SAW-Less CMOS Transmitter with
+Source-Follower-Driven Passive Mixers, Envelope-Trackable RF-PGAs, and Marchand Baluns",
+sections 2.1 and 3.1.
 
 ```
- BBIP/BBIN -> [bb_rcfilter] -> [follower_quad] --+        +-> [gm_cascode] -> [rf_tank] -> [rf_balun] -> RFOUT
- BBQP/BBQN -> [bb_rcfilter] -> [follower_quad] --+-> [mixer_switches]            |
-                                                 |      ^   RFP/RFN               +-> [power_det] -> VDET
- IREF -> [bias_gen] -> NBIAS, VCMBB, VGM, VCAS   |      |   +-> [atb_gate] -> ATBP/ATBN (TEST only)
- CLKP/CLKN -> [lo_divider] -> I,IB,Q,QB -> [lo_gate] -> LO0 LO90 LO180 LO270
+                                                 +-> [mixer_switches] -> RFP/RFN -> [gm_cascode] -> [rf_tank] -> [rf_balun] -> RFOUT
+ BBIP/BBIN -> [bb_rcfilter] -> [follower_quad] --+          ^                    +-> [atb_gate] -> ATBP/ATBN   +-> [power_det] -+
+ BBQP/BBQN -> [bb_rcfilter] -> [follower_quad] --+          |                                                                  +-> [band_ctrl] -> VDET
+                                                 +-> [mixer_switches_mid] -> RFMP/RFMN -> [gm_mid] -> [rf_tank_mid] -> [rf_balun_mid] -> RFOUTM
+                                                            ^                                        +-> [power_det] -+
+ CLKP/CLKN -> [lo_divider] -> I,IB,Q,QB -> [lo_gate] -> LO0 LO90 LO180 LO270          (BAND = 0)
+ CLKP/CLKN -> [lo_mid] -> LOM0 LOM90 LOM180 LOM270                                   (BAND = 1)
+ IREF -> [bias_gen] -> NBIAS, VCMBB, VGM/VCAS or VGMM/VCASM (by BAND), mid LO reference
+ BAND, LOEN, RSTB -> [band_ctrl] -> low-band LOEN and RSTB, mid LO enable, VDET select
  clk, rst_n, start -> [test_sequencer] (rtl/, sky130hd cells) -> TEST, STEP, RSTB, LOEN
 ```
 

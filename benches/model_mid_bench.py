@@ -31,10 +31,9 @@ BAND = pathgain.MID
 WANTED = qmod.F_LO_MID + qmod.F_BB
 
 # TRANSISTOR REFERENCE
-# After the LO start the wanted tone at RFOUTM falls by 0.45 dB over 90 ns at tt, as the gate
-# common mode, the cascode bias and the RF node recover. From 60 ns on it moves by under 0.02 dB
-# in 10 ns. The reference runs there on a 10 ps cap, which at tt reads the output within 0.005 dB
-# of a 4 ps cap over 79 to 94 ns.
+# After the LO start the wanted tone at RFOUTM still rises by 0.08 dB from 10 to 95 ns at tt, as
+# the gate common mode, the cascode bias and the RF node recover, and from 60 ns on it moves by
+# under 0.003 dB in 10 ns. A 10 ps cap reads it within 0.012 dB of a 4 ps cap from 60 ns on.
 REFERENCE_WINDOW_START = 60e-9
 REFERENCE_EARLIER = 20e-9
 REFERENCE_CAP = "10p"

@@ -2,6 +2,7 @@ import math
 
 import harness
 import noise_bench
+from noise_cases import write_raw
 import pytest
 
 from model import fold
@@ -95,18 +96,6 @@ def test_nan_density_fails():
 
 
 # BENCH READER
-def write_raw(path, frequencies, vectors):
-    names = ["frequency", *vectors]
-    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {len(frequencies)}", "Variables:"]
-    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    lines.append("Values:")
-    for point, frequency in enumerate(frequencies):
-        lines.append(f" {point}\t{frequency}")
-        lines += [f"\t{values[point]}" for values in vectors.values()]
-    path.write_text("\n".join(lines) + "\n")
-
-
 def write_bands(folder, follower=3e-9, sink=4e-9):
     for index, band in enumerate(noise_bench.fold_bands()):
         write_raw(folder / f"noise_fold{index}.raw", band, {

@@ -358,8 +358,9 @@ figures that do not mean what they say. Rows R12 to R25 keep what was found and 
 Review of the mid-band plan
 ---------------------------
 
-The mid band (1710 to 1980 MHz) is not built yet. These findings on its plan stand for the stage
-that builds it, and no run covers them yet.
+These findings on the mid band's plan were made before it was built. The first cut of the mid band
+answers each with a run, and the figures below are from the CI run of b2851f7 on 8 cores
+(schematic mid-band cells, with the drawn followers and low-band switches extracted).
 
 .. list-table::
    :header-rows: 1
@@ -374,27 +375,36 @@ that builds it, and no run covers them yet.
      - The low band's 30-sample worst skew (3.8 ps) is about 2 sigma, not 3. At 1.925 GHz the
        2.5 deg limit is 3.6 ps, so a fixed set of 30 would fail the skew and gain rows.
      - Mid-band mismatch rows
-     - Skew budgeted at 0.8 ps sigma and pulse-width mismatch at 1 ps sigma.
-     - The mid band's stage: a 30-sample lo_mid mismatch bench at ss_cold
+     - Skew budgeted at 0.8 ps sigma and pulse-width mismatch at 1 ps sigma. Every mid pulse edge
+       comes from the clock through one of four matched NAND gates and drivers, whose clock
+       devices are sized for width sigma (36 um).
+     - lo_mid_mismatch, 30 samples at ss_cold: skew sigma 0.37 ps, width mismatch sigma
+       0.71 ps (I) and 0.71 ps (Q). mismatch_mid, 30 samples: worst skew 1.17 deg, gain
+       mismatch 1.68%, image rejection 39.4 dBc, LO leakage -43.5 dBc
    * - M2
      - CMOS 25% gates pass no pulse at 1.925 GHz at ss_cold and ss_hot, and draw 5.9 mA at tt for
        a 60 deg pulse.
      - Blocks the mid band's function and power
-     - Current-mode latches and gates with CMOS drivers only at the switches, designed on a
-       block bench first.
-     - The mid band's stage: lo_mid's block bench at every corner
+     - A current-mode divider whose outputs clocked comparators read, and four NAND gates that
+       pass the clock's own half-periods, with CMOS drivers at the switches (a first cut with
+       current-mode pulses and a comparator a phase failed, doc/design_failures.md).
+     - lo_mid_block at every corner and at 3.4, 3.85 and 4.0 GHz: no missed edge, gap at the
+       switch turn-on at least 3.4 deg, pulses at least 0.22 V over VDD - 0.2 V,
+       6.24 mA at tt. function_mid 45.2 dB at tt
    * - M3
      - The mid chain at four corners and its mismatch runs do not fit CI's 30 minutes beside
        today's benches.
      - Process
-     - A core-minute table, the mid chain at a coarse step where its figures allow, short
-       mismatch transients, every new bench timed.
-     - The README's table; CI time, already over its aim for the low band (ci_time)
+     - The mid chain drives its clock without breakpoints and runs at a 20 ps cap, the mid
+       mismatch runs are 14.4 ns long, and every new bench was timed when written.
+     - Not met: CI took 4014 s and 444.2 core-minutes (README, signoff/pending ci_time)
    * - M4
      - Two detectors joined at VDET halve the locked low-band step.
      - Changes a locked row's figure
-     - VDET through pass gates driven by BAND, or one shared load and smoothing network.
-     - The mid band's stage: detector_step and detector_step_block with the mid band attached
+     - Each detector keeps its own load and smoothing, and band_ctrl's pass gates take only the
+       selected one to VDET.
+     - detector_step with the mid band attached: 250, 241, 151, 178 mV at tt, ss_cold, ss_hot and ff_hot
+       (251, 253, 151 and 178 mV before); detector_step_mid 418, 425, 244, 265 mV
 
 Review of the repairs
 ---------------------

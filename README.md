@@ -31,44 +31,57 @@ sections 2.1 and 3.1.
 ## Results
 
 Every figure below comes from one complete `signoff run` in .ci/run on a clean sibling clone of
-commit 973583b with an empty HOME, on 8 cores; the run of 6736654 gave every row the same figure. The chain, noise, model and mismatch benches simulate the
-folded extraction of follower_quad and mixer_switches with the other nine blocks as schematics
-(signoff's table calls these runs "on the schematic"); the LO, RF and bias block rows hold
-schematic cells with the neighbours their benches give them.
+commit b2851f7 with an empty HOME, on 8 cores. The low band's benches run the whole circuit with
+the mid band attached and BAND low, and the mid band's with BAND high and a 3.85 GHz clock (f_LO =
+1.925 GHz). The whole-circuit benches simulate the folded extraction of follower_quad and
+mixer_switches with every other block as a schematic (signoff's table calls these runs "on the
+schematic"); no mid-band block is drawn yet. The block rows hold schematic cells with the
+neighbours their benches give them.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Run |
-|---|---|---|---|---|---|---|
-| Single sideband (function) | at least 30 dB | 56.9 | 53.9 | 54.9 | 59.9 | chain |
-| Image rejection | at least 30 dBc | 68.1 | 61.6 | 61.7 | 74.6 | chain |
-| Wanted sideband | at least -10 dBm | -6.51 | -7.46 | -8.66 | -6.89 | chain |
-| Counter-IM3 | at most -40 dBc | -56.9 | -53.9 | -54.9 | -59.9 | chain |
-| Detector step, settled readings | at least 50 mV | 251 | 253 | 151 | 178 | chain |
-| LO start-up | at most 20 ns | 0.77 | 0.92 | 0.92 | 0.71 | chain |
-| Supply power | at most 40 mW | 39.13 | | | | chain |
-| Model against transistors, wanted power | at most 1 dB | 0.14 | 0.08 | 0.19 | 0.16 | model |
-| Output noise at f_LO +/- 31 MHz | at most -150 dBc/Hz | -147.85 (unmet, out of reach) | | | | noise |
+| Row | Limit | Low tt | Low ss_cold | Low ss_hot | Low ff_hot | Mid tt | Mid ss_cold | Mid ss_hot | Mid ff_hot | Run |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Single sideband (function) | at least 30 dB | 55.8 | 52.3 | 54.3 | 59.4 | 45.2 | 43.1 | 43.9 | 48.0 | chain, chain_mid |
+| Image rejection | at least 30 dBc | 68.9 | 54.5 | 63.9 | 74.5 | 60.2 | 52.1 | 58.4 | 79.3 | chain, chain_mid |
+| Wanted sideband | at least -10 dBm | -6.51 | -7.43 | -8.63 | -6.89 | -6.44 | -7.59 | -9.07 | -7.01 | chain, chain_mid |
+| Counter-IM3 | at most -40 dBc | -55.8 | -52.3 | -54.3 | -59.4 | -45.2 | -43.1 | -43.9 | -48.0 | chain, chain_mid |
+| Detector step, settled readings | at least 50 mV | 250 | 241 | 151 | 178 | 418 | 425 | 244 | 265 | chain, chain_mid |
+| LO start-up | at most 20 ns | 0.78 | 0.93 | 0.93 | 0.72 | 0.25 | 0.28 | 0.29 | 0.24 | chain, chain_mid |
+| Supply power | at most 40 mW | 39.19 |  |  |  | 39.42 |  |  |  | chain, chain_mid |
+| Model against transistors, wanted power | at most 1 dB | 0.13 | 0.10 | 0.20 | 0.16 | 0.02 | 0.15 | 0.00 | 0.07 | model, model_mid |
+| Output noise, nearest receive band | at most -150 dBc/Hz | -147.87 |  |  |  | -150.02 |  |  |  | noise, noise_mid |
 
-| Mismatch row, 30 samples at ss_cold | Limit | Worst | Sample | Run |
-|---|---|---|---|---|
-| LO quadrature skew | at most 2.5 deg | 0.92 deg | 10 | mismatch |
-| I/Q path gain mismatch | at most 4% | 1.89% | 10 | mismatch |
-| Follower pair offset | at most 2.5 mV | 0.71 mV | 23 | mismatch |
-| Image rejection | at least 30 dBc | 40.4 dBc | 10 | mismatch |
-| LO leakage | at most -30 dBc | -43.5 dBc | 23 | mismatch |
+| Mismatch row, 30 samples at ss_cold | Limit | Low band worst | Sample | Mid band worst | Sample |
+|---|---|---|---|---|---|
+| LO quadrature skew | at most 2.5 deg | 0.97 | 10 | 1.17 | 5 |
+| I/Q path gain mismatch | at most 4% | 1.93 | 10 | 1.68 | 9 |
+| Image rejection | at least 30 dBc | 40.2 | 10 | 39.4 | 5 |
+| LO leakage | at most -30 dBc | -43.5 | 23 | -43.5 | 23 |
+| Follower pair offset | at most 2.5 mV | 0.71 | 23 |  |  |
 
-| Row of the project's own | Limit | tt | ss_cold | ss_hot | ff_hot | Run |
-|---|---|---|---|---|---|---|
-| Window drift, 40 ns earlier | at most 0.05 dB | 0.0011 | 0.0017 | 0.0021 | 0.0005 | chain |
-| NBIAS, VGM, VCAS start-up, latest | at most 150 ns | 102 | 121 | 106 | 85 | chain |
-| VDET drift in the muted reading | at most 2 mV | 0.05 | 0.99 | 0.12 | 0.08 | chain |
-| VDET drift in the full reading | at most 2 mV | 0.22 | 0.84 | 0.34 | 0.18 | chain |
-| LO gap at the switch turn-on, in the chain | at least 0 deg | 7.25 | 20.79 | 15.23 | 1.68 | chain |
-| Duty at the switch turn-on (printed) | | 22.98% | 19.22% | 20.76% | 24.52% | chain |
-| In-chain follower gain (printed) | | 0.921 | 0.929 | 0.917 | 0.912 | chain |
-| RF-node ratio to the filter output (printed) | | 0.766 | 0.751 | 0.729 | 0.758 | chain |
-| Model counter-IM3 against the chain | at most 3 dB | 4.89 (unmet) | 1.23 | 3.94 (unmet) | 5.92 (unmet) | model |
-| Model image rejection, nominal circuit | at least 30 dBc | 49.7 | 52.4 | 54.9 | 54.2 | mismatch |
-| DC test readings outside the windows | 0 | 0 | 0 | 0 | 0 | dctest |
+| Row of the project's own | Limit | Low tt | Low ss_cold | Low ss_hot | Low ff_hot | Mid tt | Mid ss_cold | Mid ss_hot | Mid ff_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| Window drift, 40 ns earlier | at most 0.05 dB | 0.0011 | 0.0013 | 0.0019 | 0.0005 | 0.0183 | 0.0309 | 0.0166 | 0.0110 |
+| Bias start-up, latest | at most 150 ns | 109 | 128 | 121 | 89 | 95 | 110 | 107 | 80 |
+| VDET drift in the muted reading | at most 2 mV | 0.21 | 1.06 | 0.49 | 0.06 | 0.01 | 1.63 | 0.78 | 0.15 |
+| VDET drift in the full reading | at most 2 mV | 0.15 | 0.20 | 0.30 | 0.24 | 1.70 | 0.97 | 3.31 | 0.84 |
+| LO gap at the switch turn-on, in the chain | at least 0 deg | 6.75 | 19.72 | 14.96 | 1.63 | 8.42 | 29.30 | 14.34 | 2.93 |
+| Other band's LO held, highest phase | at most 0.3 V |  |  |  |  | 0.0004 | 0.0002 | 0.0003 | 0.0007 |
+
+In the mid band, function_mid (the single sideband at tt) and every mid row at every corner are
+met except VDET's drift within the full-scale reading at ss_hot (3.31 mV against 2), which stands
+in signoff/pending. The mid noise row is met by 0.02 dB (-150.02 dBc/Hz). lo_mid toggles with a
+3.4 to 4.0 GHz clock at every corner and leaves a gap at the switch turn-on at every corner
+(doc/datasheet.md, Mid band). A band change with the clock moved at the same instant brings RFOUTM
+within 1 dB of its final level 104 ns after BAND rises and RFOUT 73 ns after it falls, with the
+other band's output 74 dB or more under the selected one and its LO phases under 0.003 V.
+
+This CI run of b2851f7 ended with SIGNOFF FAIL for signoff/recqmod.toml (the other four
+configurations passed), on two items. The mid noise row was met, so its pending row had to go, and
+the planted lo_mid fault voided its ss_cold run (no LOM90 pulse) instead of failing a measured row.
+Commit c5cd9c1 removes the pending row and plants a milder fault (an 18 um driver, which fails
+lo_mid_high at ss_cold with every run measured, in a block run on the schematic); the whole of
+.ci/run has not been run again on it. The run took 4014 s and 444.2 core-minutes, against the
+budget of 30 minutes and 200 core-minutes (signoff/pending, ci_time).
 
 The model's counter-IM3 adds the transconductor's third order, the common-mode remix and the
 switched paths' HD3 as phasors, and misses its 3 dB agreement at tt, ss_hot and ff_hot; it stands
@@ -87,9 +100,10 @@ switch-sized device's Vth at that corner. Two follower gains are quoted: followe
 the switched RF node on the outputs, printed beside the RF-node ratio (the wanted tone at the RF
 node over the filter output).
 
-Seven planted faults are caught: three circuit faults (lo_gate, power_det, and a filter wire load
-caught on the model's image rejection), the layout fault of mixer_switches (LVS), the logic fault
-(sequencer testbench), and the DC test's open switch and weak follower (signoff/dctest.toml).
+Eight planted faults are caught: four circuit faults (lo_gate, power_det, a filter wire load
+caught on the model's image rejection, and a narrow LOM90 driver in lo_mid caught on its block
+bench), the layout fault of mixer_switches (LVS), the logic fault (sequencer testbench), and the
+DC test's open switch and weak follower (signoff/dctest.toml).
 
 ## Use
 
@@ -105,55 +119,61 @@ against the locked limits in signoff/recqmod.limits.toml. Only SIGNOFF PASS is s
 is not met or not built yet is listed, with its reason, in signoff/pending, which CI prints.
 
 `make check` sizes its lanes from the cores that nproc reports. From four cores up it runs
-signoff/recqmod.toml on all but two cores beside the other four configurations (crossed, dctest,
-follower_quad, mixer_switches), which run one after another on two; under four cores every
-configuration runs in turn on all of them. .ci/run prints its own wall time and the user and
+signoff/recqmod.toml on all of them beside the other four configurations (crossed, dctest,
+follower_quad, mixer_switches), which run one after another on two more, so that no core stands
+idle once the second lane ends; under four cores every configuration runs in turn on all of them. .ci/run prints its own wall time and the user and
 system time of everything it started.
 
-| Stage, CI run of 973583b on 8 cores | Wall time |
+| Stage, CI run of b2851f7 on 8 cores | Wall time |
 |---|---|
-| pip and tool check | 3 s |
-| Unit tests (pytest, 308 tests) | under 30 s |
+| pip and tool check | 4 s |
+| Unit tests (pytest, 377 tests) | under 40 s |
 | Layouts (make layout) | about 20 s |
-| signoff/crossed.toml, second lane | 300 s |
-| signoff/dctest.toml, second lane, with its two layout faults | 281 s |
-| signoff/follower_quad.toml and signoff/mixer_switches.toml, second lane | 59 s and 15 s |
-| signoff/recqmod.toml, first lane on six cores | 1235 s |
-| Whole of .ci/run | 1275 s (21.2 minutes), 129.3 core-minutes of user and system time |
+| signoff/crossed.toml, second lane | 1049 s |
+| signoff/dctest.toml, second lane, with its two layout faults | 395 s |
+| signoff/follower_quad.toml and signoff/mixer_switches.toml, second lane | 55 s and 21 s |
+| signoff/recqmod.toml, first lane on all eight cores (exit 1) | 3960 s |
+| Whole of .ci/run (exit 2) | 4014 s (66.9 minutes), 444.2 core-minutes of user and system time |
 
-This run was made as `git clone -q . ../ci-clone && cd ../ci-clone && HOME=$(mktemp -d) bash
-.ci/run`, with shared/ beside the clone. The budget is 150 core-minutes and 30 minutes on 8 cores,
-and no single simulation run over 10 CPU-minutes. Earlier clean runs of the same benches took
-1344 s and 127.1 core-minutes (6736654) and 1505 s and 149.2 core-minutes (5d1adea), and of
-447ae63 (lo_block at a 10 ps cap) 1457 s and 132.0, so the CPU of identical work moves by up to
-17% from run to run on this machine. The table below gives each bench's runs in the run of
-973583b, with the CPU of one run as /proc showed it, sampled once a second while CI ran; the
-samples add up to 123.1 of the 129.3 core-minutes, and the rest is the flow bench (which runs in the
-OpenROAD flow's own folder), the sequencer bench, pytest and processes shorter than a second
-(follower_block and switch_block take under a second a run). The model bench at one corner runs
-five ngspice runs, at most two at once; together they took up to 642 CPU-s a corner in the run of
-447ae63. On 2 cores the same work would take about 65 to 75 minutes of simulation in turn; that
-was not run here.
+This run was made as `git clone -q main ci-clone && cd ci-clone && HOME=$(mktemp -d) bash .ci/run`
+beside shared/. The budget with the mid band's first cut is 200 core-minutes and 30 minutes on 8
+cores, with no single simulation run over 10 CPU-minutes, and this run is far over all three
+(signoff/pending, ci_time). The table below gives each bench's runs, with the CPU of one run as
+/proc showed it, sampled once a second while CI ran (for the model benches a run is a corner, with
+several ngspice runs); the samples add up to 437.8 of the 444.2 core-minutes. The low band's
+whole-circuit benches now also evaluate the idle mid-band cells, at about 1.5 times their CPU per
+timepoint, and every run shared the machine with ten others, so the low chain took 633 to 723
+CPU-s a corner against 274 to 326 in the run of 973583b before the mid band. On 2 cores the same
+work would take well over three hours; that was not run.
 
 | Bench in CI | Runs | CPU of one run (s) | Core-minutes |
 |---|---|---|---|
-| mismatch | 34 | 59 to 80 | 39.7 |
-| model | 4 | 471 to 587 | 35.0 |
-| chain | 4 | 274 to 326 | 20.2 |
-| lo_block (crossed) | 11 | 34 to 44 | 7.4 |
-| lo_clock | 4 | 42 to 53 | 3.2 |
-| mismatch (fault filter_wire_load_unit) | 4 | 42 to 50 | 3.1 |
-| dctest (fault dctest_weak_follower) | 4 | 39 to 40 | 2.6 |
-| lo_block | 4 | 28 to 37 | 2.3 |
-| lo_block (fault lo90_end_pmos_narrow) | 4 | 26 to 28 | 1.8 |
-| noise | 1 | 85 | 1.4 |
-| dctest (fault dctest_open_switch) | 4 | 16 to 17 | 1.1 |
-| rf_block | 8 | 6 to 9 | 1.0 |
-| dctest (crossed) | 5 | 8 to 11 | 0.8 |
-| dctest | 4 | 8 to 9 | 0.6 |
-| rf_block (fault detector_load_short) | 4 | 6 to 7 | 0.4 |
-| bias_block | 2 | 1 | 0.0 |
-| signoff extraction, DRC and LVS (Magic, KLayout, netgen) | | | 2.4 |
+| mismatch_mid | 30 | 162 to 194 | 89.5 |
+| model | 4 | 1122 to 1295 | 81.6 |
+| mismatch | 34 | 126 to 150 | 77.6 |
+| chain_mid | 4 | 621 to 820 | 47.8 |
+| chain | 4 | 633 to 723 | 46.1 |
+| model_mid | 4 | 327 to 346 | 22.2 |
+| lo_block (crossed) | 11 | 90 to 104 | 17.9 |
+| mismatch (fault filter_wire_load_unit) | 4 | 102 to 123 | 7.3 |
+| lo_clock | 4 | 102 to 120 | 7.3 |
+| lo_block | 4 | 64 to 76 | 4.7 |
+| band_change | 1 | 254 | 4.2 |
+| lo_block (fault lo90_end_pmos_narrow) | 4 | 49 to 73 | 3.7 |
+| noise_mid | 1 | 216 | 3.6 |
+| dctest (fault dctest_weak_follower) | 4 | 48 to 54 | 3.4 |
+| lo_mid_mismatch | 30 | 4 to 8 | 2.9 |
+| noise | 1 | 164 | 2.7 |
+| lo_mid_block | 16 | 6 to 11 | 2.1 |
+| dctest (crossed) | 5 | 20 to 24 | 1.8 |
+| dctest (fault dctest_open_switch) | 4 | 25 to 27 | 1.7 |
+| dctest | 4 | 18 to 20 | 1.3 |
+| rf_block | 8 | 7 to 12 | 1.2 |
+| rf_mid_block | 4 | 7 to 10 | 0.6 |
+| lo_mid_block (fault lo_mid_lom90_driver_narrow) | 4 | 6 to 10 | 0.5 |
+| rf_block (fault detector_load_short) | 4 | 6 to 8 | 0.5 |
+| bias_block | 2 | 4 | 0.1 |
+| signoff extraction, DRC and LVS (Magic, KLayout, netgen) | | | 2.5 |
 
 The side-by-side record of each step control against its reference setting is in
 doc/step_accuracy.md.
@@ -167,7 +187,8 @@ first mismatch samples at ss_cold with the step control of CI beside the finer r
 transistors at tt and ff_hot (doc/lte_record.md), `make duty` and `make legs` run the chain
 against the clock's duty and against the skew between its legs at tt and ss_cold
 (doc/clock_duty.md, doc/clock_legs.md), `make mismatch-long` runs the mismatch bench with 100
-samples (doc/mismatch_long.md), and `make plots` draws the datasheet plots from a chain run at tt
+samples (doc/mismatch_long.md), `make mid-sweep` runs the mid chain at f_LO of 1750, 1848, 1925
+and 1980 MHz at tt and ss_hot and prints its table with `doc/records.py band` (not run yet), and `make plots` draws the datasheet plots from a chain run at tt
 and the layout pictures. None of these is part of check.
 
 ## Layout of the repository
@@ -178,7 +199,7 @@ and the layout pictures. None of these is part of check.
 | rtl/ | The test sequencer in SystemVerilog |
 | flow/ | The stock OpenROAD flow's configuration and constraints for the sequencer, and its script |
 | layout/ | Magic scripts of the drawn cells, their extraction and the finger fold |
-| benches/ | The chain deck, the block decks (LO, clock-absent, baseband, RF, bias), the noise, model, mismatch, LTE and DC test command benches, and the sequencer's testbenches |
+| benches/ | The chain decks of both bands, the band-change deck, the block decks (LO, mid LO, clock-absent, baseband, RF, mid RF, bias), the noise, model and mismatch command benches of both bands, the LTE and DC test command benches, and the sequencer's testbenches |
 | model/ | The behavioural model (model/qmod.py) and the spectrum and LO measurements |
 | tests/ | Unit tests of the model and the measurements, their cases and the planted faults |
 | signoff/ | The sign-off configurations, the locked limits and the pending list |

@@ -140,3 +140,14 @@ which puts the first-cut design at -147.7 dBc/Hz.
 - **Tank read through the ammeters.** Reading gm and the tank's response from the drain ammeters counted the cascode drains' capacitive current, and the tank seemed to peak at 2.0 GHz instead of 1.76 GHz. gm is read at 200 MHz and the tank from a current injected at its nodes.
 - **Ron from the operating point.** 1/gds of a switch read 17.8 ohm and missed the terminal resistances. Ron is read with 10 uA into the RF node (20.4 ohm at tt).
 - **Mirror headroom for VCASM.** VCASM at 1.45 V left 0.17 V across the mid transconductor's bias mirror at ss_cold. The resistor between VCASM and VGMM is 2.2 kohm, which costs 0.08 dB of wanted power against a higher VCASM.
+- **The low band's step control skews the mid LO.** At the low chain's 20 ps cap with trtol = 20 the mid LO's I pulses came out 1.4 deg wider than its Q pulses and 0.9 deg off quadrature from about 100 ns on, and the mid chain read 39.3 dBc of image rejection at tt, against 60.6 dBc at a 5 ps cap. The same cell on its own, at a 2 ps cap, is within 0.11 deg. The VDET ripple at twice the tone from that image failed the full-scale reading's drift row. The mid chain keeps the 20 ps cap on KLU at the default trtol of 7, which reads 60.5 dBc; a 10 ps cap at either trtol also held, at more timepoints.
+- **Mid path gains at a coarser cap.** An 8 ps cap in the mid band's path-gain runs, against the 4 ps that they use, moved four samples at ss_cold by up to 0.15 deg of skew, 0.09 points of gain mismatch and 2.2 dB of image rejection, outside the side-by-side record's tolerances, so the mid band keeps 4 ps, at about twice the CPU.
+- **Passive CML to CMOS.** AC-coupled self-biased inverters took the mid divider's ±0.22 V outputs to only 0.96 to 1.67 V, too slowly. Two clocked comparators, clocked from the pins, read the divider outputs instead, so the current-mode delay is out of the pulse's timing path.
+- **Comparators clocked from CK and CKB.** The gating selects then arrived with the clock edge at the slow corners. The comparators take their clock from the pins.
+- **Floating selects.** Coupling drove a floating select node to -0.7 V. The selects are static, with keepers.
+- **Comparator reset too weak.** A 2 um reset left the comparator outputs near 1.4 V, and it resolved the same side every cycle. The reset is 6 um.
+- **Start-up bleed against matching.** A 1 um bleed skewed the comparators and gave up to 1.1 ps of systematic width mismatch at ss_hot and 4 GHz. The bleed is 0.42/2 um (1.5 uA).
+- **Width sigma of the phase gates.** A 12 um clock pMOS in each phase gate gave 1.0 to 1.1 ps of width sigma at ss_cold. It is 36 um (0.71 ps for the pair difference).
+- **Mid clock receiver.** An 8 um pass device with a series enable gave an 80 ps CK rise, and a 2 um pull-down let pulses widen to 122 deg. The receiver has a 48 um pass device, no enable, and an 8 um pull-down.
+- **A fault that voids its run.** The first planted lo_mid fault (a 12 um LOM90 driver) left no LOM90 pulse at ss_cold, so the block bench's post voided that run, and signoff, which needs a measured row to go from pass to fail, did not count the fault as caught (CI run of b2851f7). The planted driver is 18 um, which leaves LOM90 0.1 V under VDD - 0.2 V at ss_cold with every run measured.
+- **A pending row that was met.** The mid band's noise read -149.70 dBc/Hz in a run on schematic followers and -150.02 dBc/Hz in CI on the extracted followers, so its pending row failed the CI run as stale. The row is off the pending list, met by 0.02 dB.

@@ -427,3 +427,43 @@ supply current, and lo_clock's four figures); the table from the same runs holds
 | dctest | tt_rlow | level_max_v | 0.3293 | 0.3293 | +0 |  |
 | dctest | tt_rlow | level_min_v | 0.2808 | 0.2808 | +0 |  |
 | dctest | tt_rlow | off_drop_mv | 80.8 | 80.8 | +0.0005 |  |
+
+## Mid band
+
+The mid band's benches were set against finer runs of the same decks before the CI run of
+b2851f7, on the same cells (schematic mid-band cells, the drawn followers and low-band switches
+extracted). These runs were made with `signoff sim` one at a time from the command line, not by
+`make accuracy`, and the machine was shared while they ran.
+
+The mid chain at tt, its reference setting (5 ps cap, default trtol, sparse solver) against CI's
+(20 ps cap on KLU, default trtol), and the low band's setting (20 ps cap, trtol 20, KLU), which
+the mid chain does not use:
+
+| Figure | 5 ps cap | CI (20 ps, trtol 7, KLU) | 20 ps, trtol 20, KLU | Tolerance |
+|---|---|---|---|---|
+| Image rejection (dBc) | 60.62 | 60.48 | 39.31 | 1 |
+| Wanted sideband (dBm) | -6.416 | -6.438 | -6.422 | 0.05 |
+| Counter-IM3 (dBc) | -45.72 | -45.55 | -46.00 | 1.5 |
+| Detector step (mV) | 416.75 | 417.88 | 421.40 | 2 |
+| LO gap at the switch turn-on (deg) | 9.07 | 8.37 | 7.92 | 1 |
+| Supply power (mW) | 39.416 | 39.422 | 39.476 | 0.1 |
+| Timepoints | 106,583 | 42,050 | 26,698 | |
+| CPU (s), machine shared | 1843 | about 760 | 551 | |
+
+A 10 ps cap on KLU at trtol 20 and at trtol 7 also held every tolerance (60.05 and 60.37 dBc)
+at 53,297 and 56,395 timepoints. At trtol 20 the mid LO's I pulses came out 1.4 deg wider than its Q
+pulses and 0.9 deg off quadrature, which sets the 39 dBc there. The band-change bench still runs
+at the low band's setting and has no record of its own (signoff/pending).
+
+The mid path-gain runs of the mismatch bench, CI's 4 ps cap on KLU against a 2 ps cap on the
+sparse solver, two samples at tt (with mismatch):
+
+| Sample | Skew (deg) | Gain mismatch (%) | Phase error (deg) | Image rejection (dBc) | CPU (s) |
+|---|---|---|---|---|---|
+| 1, 2 ps / 4 ps | 0.0446 / 0.0446 | 0.2582 / 0.2609 | 0.5233 / 0.5284 | 46.48 / 46.39 | 354 / 201 |
+| 2, 2 ps / 4 ps | 0.3660 / 0.3555 | 0.5148 / 0.5118 | -0.7377 / -0.7403 | 43.18 / 43.16 | 328 / 180 |
+
+Sample 2 moves its skew by 0.011 deg and its gain mismatch by 0.003 points, within the 0.02
+tolerances, and both samples hold image rejection within 0.09 dB. An 8 ps cap, against the 4 ps
+cap, moved four samples at ss_cold by up to 0.15 deg of skew, 0.09 points of gain mismatch and
+2.2 dB of image rejection, so the cap stays at 4 ps.

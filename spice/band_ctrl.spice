@@ -31,9 +31,9 @@ Xenm_n ENM enm_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * DETECTOR SELECT
 * Each detector keeps its own load and smoothing, and only the selected one
 * reaches VDET. Joined, the idle detector's 36 kohm would halve the other's step.
-Xdetl_n VDETL BANDB VDET VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.4 kohm at 1 V at tt, into a DC meter
-Xdetl_p VDETL BAND VDET VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.4 kohm at 1 V at tt, into a DC meter
-Xdetm_n VDETM BAND VDET VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.4 kohm at 1 V at tt, into a DC meter
-Xdetm_p VDETM BANDB VDET VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.4 kohm at 1 V at tt, into a DC meter
+Xdetl_n VDETL BANDB VDET VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 1.4 kohm from 1 V into 1 kohm at tt, for a DC meter
+Xdetl_p VDETL BAND VDET VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 1.4 kohm from 1 V into 1 kohm at tt, for a DC meter
+Xdetm_n VDETM BAND VDET VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 1.4 kohm from 1 V into 1 kohm at tt, for a DC meter
+Xdetm_p VDETM BANDB VDET VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 1.4 kohm from 1 V into 1 kohm at tt, for a DC meter
 
 .ends band_ctrl

@@ -1,9 +1,9 @@
 """Production DC test: the sequencer in Icarus holds each LO state while the tester reads the ATB.
 
-The whole circuit runs on transistors with the LO clock stopped. The RTL of rtl/test_sequencer.sv
-runs inside ngspice through d_cosim, from its reset and the divider's RSTB release to done. The
-tester drives a differential DC onto both baseband pairs through the 3 kohm sources, sinks 10 uA
-from each ATB pin and reads both pins at the end of every held state.
+The whole circuit runs on transistors with the LO clock stopped, CLKP low and CLKN high. The RTL
+of rtl/test_sequencer.sv runs inside ngspice through d_cosim, from its reset and the divider's RSTB
+release to done. The tester drives a differential DC onto both baseband pairs through the 3 kohm
+sources, sinks 10 uA from each ATB pin and reads both pins at the end of every held state.
 """
 
 import shutil

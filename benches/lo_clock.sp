@@ -4,8 +4,8 @@ Recqmod LO generator with its clock absent, starting and stopped
 * both clock pins low, copy B with both high. Each clock then starts, stops as at power-up,
 * starts again, stops with CLKP high, starts, stops with CLKN high, starts, and stops once more
 * as at power-up. run_a and run_b switch between the running clock and the idle levels in the
-* middle of a clock half-period, so that every stop and start is a clean clock edge or none. The
-* pins follow the supply ramp.
+* middle of a clock half-period, so that every stop and start is a clean clock edge or none. Every
+* stop into both low or both high comes on CLKP's edge. The pins follow the supply ramp.
 
 * SUPPLY
 Vsupply supply 0 pwl(0 0 5n {vdd})

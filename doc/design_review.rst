@@ -410,7 +410,7 @@ Review of the repairs
 ---------------------
 
 The landed repairs were read again and run on a clean clone, with probes of the clock inputs and
-of the chain's simulation cost. Rows R26 to R30 keep what was found and what was done.
+of the chain's simulation cost. Rows R26 to R31 keep what was found and what was done.
 
 .. list-table::
    :header-rows: 1
@@ -468,3 +468,9 @@ of the chain's simulation cost. Rows R26 to R30 keep what was found and what was
      - make duty ran whole at CI's step control and doc/records.py wrote its table; the README
        and datasheet tables come from one complete CI run, named beside them.
      - doc/clock_duty.md, README
+   * - R31
+     - A stop on CLKN's falling edge took over 0.8 ns and overlapped two phases. Both clock pins
+       low failed a good part's all-off DC reading.
+     - Documents
+     - Datasheet narrows both statements to CLKP-edge stops and states the DC test's clock levels.
+     - lo_clock, dctest

@@ -145,10 +145,10 @@ columns as they are.
 
 ## DC test
 
-benches/dctest_bench.py runs the whole circuit with the LO clock stopped and the test sequencer in
-d_cosim, and the tester reads both ATB pins at the end of each held state with 10 uA drawn from
-each. The single-ended levels follow the follower DC, which follows the poly corner through
-VCMBB. At ss_cold_rlow the lowest reading was 0.252 V, under the old 0.27 V edge of the level
+benches/dctest_bench.py runs the whole circuit with the LO clock stopped (CLKP low, CLKN high) and
+the test sequencer in d_cosim, and the tester reads both ATB pins at the end of each held state
+with 10 uA drawn from each. The single-ended levels follow the follower DC, which follows the
+poly corner through VCMBB. At ss_cold_rlow the lowest reading was 0.252 V, under the old 0.27 V edge of the level
 window, and at ff_hot_rhigh the highest was 0.467 V, over its 0.45 V edge, although the
 differential readings were good at both. The level window is now 0.22 to 0.50 V, 30 mV beyond
 the spread below, and the screening rests on the differential readings (within 5 mV of 95 mV for

@@ -53,11 +53,17 @@ following.
 |---|---|
 | Complementary, running at 1.4 GHz | Four 25% phases; the first full pulse within 1 ns of a start from power-up |
 | Stopped complementary (CLKP high or CLKN high) | The divider keeps its last state and one LO phase stays on |
-| Both low or both high, in normal mode (undriven, or powered up that way) | Within 0.8 ns every LO phase is off and the divider is held in reset |
+| Both low or both high, in normal mode (undriven, or powered up that way) | Every LO phase is off and the divider is held in reset |
+| Stopped into both low as CLKP falls, or into both high as CLKP rises | Within 0.8 ns every LO phase is off, with no two phases above the switch turn-on at once, and the divider is held in reset |
 | Restart from any of these | The first full 25% pulse within 3.5 clock periods |
 | Test mode (TEST high) | The pins are ignored and STEP clocks the divider |
 
-Both pins toggling in phase and a single-ended clock are not supported.
+A stop on CLKN's edge is not covered by these statements. When CLKN falls with CLKP already low,
+both latch clocks are low, each latch can only pull up, and the loop runs free until the NOR of
+the pins raises the hold. At the slow corners every phase is then off only after more than 0.8
+ns, and two phases can be above the switch turn-on together for a moment while the phase that
+was on stretches and the next one starts a runt pulse. No bench has run a stop on CLKN's rising
+edge into both high. Both pins toggling in phase and a single-ended clock are not supported.
 
 ### Clock duty
 
@@ -66,9 +72,10 @@ nominal circuit keeps 35 to 36 dBc of image rejection at tt and ss_cold, and at 
 falls to 29 to 30 dBc (`make duty`, doc/clock_duty.md, chain on the extracted core). The band
 leaves room for the 30-sample mismatch budget when the legs are matched (see Clock legs). No
 duty corrector is built in. The lo_clock bench checks the stopped and restarted cases at every
-corner: no two phases above the switch turn-on at once, no phase crossing it from three clock
-periods after a stop until the next start, and the first full pulse after a start within 5 clock
-periods.
+corner, with every stop into both low or both high on one of CLKP's edges: no two phases above
+the switch turn-on at once, no phase crossing it from three clock periods after a stop until the
+next start, and the first full pulse after a start within 5 clock periods. A stop on CLKN's
+falling edge into both low can break the first of these (see Clock).
 
 ### Clock legs
 
@@ -156,10 +163,11 @@ The block figures below come from the same CI run of b2851f7, on schematic cells
 | First full pulse on every phase after EN (ns) | 7.33 | 7.23 | 7.76 | 7.95 |
 
 The divider misses no edge at 3.4, 3.85 and 4.0 GHz at any of the four corners. With its clock
-absent (both pins low, then both high) no two mid phases are above the switch turn-on level at
-once and none crosses it. In 30 fixed-seed samples at ss_cold the sigma of the quadrature edge skew
-is 0.37 ps and that of the pulse-width difference 0.71 ps (LOM0 against LOM180) and
-0.71 ps (LOM90 against LOM270), against budgets of 0.8 and 1 ps.
+absent no two mid phases are above the switch turn-on level at once and none crosses it. The
+bench stops the clock once into both low as CLKP falls and once into both high as CLKN rises. In
+30 fixed-seed samples at ss_cold the sigma of the quadrature edge skew is 0.37 ps and that of the
+pulse-width difference 0.71 ps (LOM0 against LOM180) and 0.71 ps (LOM90 against LOM270), against
+budgets of 0.8 and 1 ps.
 
 Every mid pulse edge comes from the clock pins, so the skew between CLKP and CLKN reaches the mid
 LO's quadrature directly. A block run on the schematic before CI, with CLKN 20 ps late, put the
@@ -227,11 +235,17 @@ dBc/Hz on the schematic (doc/output_noise.md).
 
 ## Test mode
 
-A DC tester finds an open switch or a weak follower with the LO clock stopped. The test sequencer
-(rtl/test_sequencer.sv, synthesised to sky130hd cells and placed and routed by the stock OpenROAD flow) runs from a tester
-clock of up to 50 MHz and drives TEST, STEP, RSTB and LOEN. In test mode the divider is clocked
-by STEP gated by RSTB, so each STEP edge moves the LO one quarter and holds it there, and the ATB
-pass gates bring RFP and RFN out to ATBP and ATBN.
+A DC tester finds an open switch or a weak follower with the LO clock held with CLKP low and
+CLKN high through the whole test, as the DC test bench holds it. The test sequencer
+(rtl/test_sequencer.sv, synthesised to sky130hd cells and placed and routed by the stock OpenROAD
+flow) runs from a tester clock of up to 50 MHz and drives TEST, STEP, RSTB and LOEN. In test mode
+the divider is clocked by STEP gated by RSTB, so each STEP edge moves the LO one quarter and holds
+it there, and the ATB pass gates bring RFP and RFN out to ATBP and ATBN.
+
+With both clock pins low, the all-off reading fails a good part. Every phase is then off from
+power-up and no switch holds the RF nodes. The ATB sinks pull ATBP and ATBN below ground while
+TEST is still low, the ATB pass gates' nMOS conduct and drag the floating RF nodes down with
+them, and the ATB pins no longer fall in the all-off state.
 
 | Sequencer port | Dir | Function |
 |---|---|---|

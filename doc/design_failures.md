@@ -21,6 +21,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Test mode at ss_cold.** After the select stacks grew, the 0.6/1.2 um test-clock legs switched too slowly and held phases read 1.3 V and 0.9 V. The legs are 2/3 um and the NOR gates 1.5/4 um.
 - **Pulse widths across corners.** With latch pMOS only twice the nMOS width, IB fell 80 ps before I rose at ss_cold and pulses shrank to 68 deg, while ff_hot overlapped. Clocked devices of 16/4.5 um brought the difference to -27 ps at ss_cold and +7 ps at ff_hot.
 - **Overlap at ff_hot.** A stronger NAND3 nMOS stack moved the rising LO edge earlier and the gap at 0.9 V went to -1.5 deg. The stack stays at 5 um with an 8 um first-inverter pMOS, which restores a 2 deg gap.
+- **Clock stop on CLKN's edge.** When CLKN falls with CLKP already low, both latch clocks are low and the loop runs free until the NOR of the pins raises the hold. In a block run on the schematic (lo_divider and lo_gate with the top level's loads, not kept as a bench) every phase was off only 0.87 ns after the edge at ss_cold and 1.02 ns at ss_hot, and two phases were above the switch turn-on together for up to 100 ps. The circuit is unchanged. The datasheet gives its 0.8 ns and no-overlap statements for a stop on CLKP's edge, the only stop into both low or both high that lo_clock makes.
 - **LO current.** The upsized drivers drew 4.65 to 4.9 mA at tt. Shared-diffusion junction areas on the split drivers and smaller NAND3 pMOS that never set an edge brought it to 4.42 mA.
 
 ## RF
@@ -89,6 +90,7 @@ which puts the first-cut design at -147.7 dBc/Hz.
 
 - **Double clock edges in d_cosim.** The first DC test deck fed the sequencer's clock through an adc_bridge with a threshold band (0.5 to 1.3 V). Each rising edge then passed 0, x, 1, and Icarus counted both steps as rising edges, so every held state lasted 80 ns instead of 160 ns. The bridge has one threshold now, and the deck's rows check the hold time of every state.
 - **No timescale in d_cosim.** The RTL has no timescale, and with Icarus's default unit the sequencer's outputs did not follow the clock inside ngspice. The DC test compiles a one-line timescale of 1 ns ahead of the RTL.
+- **Both clock pins low in the DC test.** With both pins low every phase is off from power-up, the ATB sinks pull ATBP and ATBN below ground while TEST is still low, and the pass gates' nMOS drag the floating RF nodes to about -0.4 V. In a whole-circuit run with the extracted core a good part then failed the all-off reading, its pins rising about 2 mV where a fall of 30 mV is needed. The dctest bench holds CLKP low and CLKN high, and the datasheet states those levels for the test.
 - **Defective layouts and the fold.** The first open-switch and weak-follower faults rebuilt the folded netlist as drawn, but signoff compares a cell's extracted netlist with its schematic and voids the run ("not an extraction of this cell"), which is no catch. Each DC test fault now also drops the cell's extracted key in its copy, so signoff extracts the defective layout itself.
 
 ## Long records

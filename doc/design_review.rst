@@ -469,7 +469,7 @@ of the chain's simulation cost. Rows R26 to R31 keep what was found and what was
        and datasheet tables come from one complete CI run, named beside them.
      - doc/clock_duty.md, README
    * - R31
-     - A stop on CLKN's falling edge took over 0.8 ns and overlapped two phases. Both clock pins
+     - A stop on CLKN's falling edge took up to 1 ns and overlapped two phases. Both clock pins
        low failed a good part's all-off DC reading.
      - Documents
      - Datasheet narrows both statements to CLKP-edge stops and states the DC test's clock levels.

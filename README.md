@@ -79,9 +79,16 @@ This CI run of b2851f7 ended with SIGNOFF FAIL for signoff/recqmod.toml (the oth
 configurations passed), on two items. The mid noise row was met, so its pending row had to go, and
 the planted lo_mid fault voided its ss_cold run (no LOM90 pulse) instead of failing a measured row.
 Commit c5cd9c1 removes the pending row and plants a milder fault (an 18 um driver, which fails
-lo_mid_high at ss_cold with every run measured, in a block run on the schematic); the whole of
-.ci/run has not been run again on it. The run took 4014 s and 444.2 core-minutes, against the
-budget of 30 minutes and 200 core-minutes (signoff/pending, ci_time).
+lo_mid_high at ss_cold with every run measured, in a block run on the schematic). The run took
+4014 s and 444.2 core-minutes, against the budget of 30 minutes and 200 core-minutes
+(signoff/pending, ci_time).
+
+.ci/run on a clean sibling clone of 16de413 (the circuits of c5cd9c1, with documents changed since)
+exited 0. signoff/recqmod.toml ended SIGNOFF OPEN with 77 of 80 spec items passed, the three misses
+on the pending list (output_noise, model_cim3_agreement and detector_full_settled_mid, 3.99 mV at
+ss_hot), and every planted fault caught. The other four configurations passed. Its row figures
+were not kept, so the tables here stay those of b2851f7. It took 4853 s and 554.4 core-minutes,
+still far over the budget.
 
 The model's counter-IM3 adds the transconductor's third order, the common-mode remix and the
 switched paths' HD3 as phasors, and misses its 3 dB agreement at tt, ss_hot and ff_hot; it stands
@@ -124,21 +131,22 @@ follower_quad, mixer_switches), which run one after another on two more, so that
 idle once the second lane ends; under four cores every configuration runs in turn on all of them. .ci/run prints its own wall time and the user and
 system time of everything it started.
 
-| Stage, CI run of b2851f7 on 8 cores | Wall time |
-|---|---|
-| pip and tool check | 4 s |
-| Unit tests (pytest, 377 tests) | under 40 s |
-| Layouts (make layout) | about 20 s |
-| signoff/crossed.toml, second lane | 1049 s |
-| signoff/dctest.toml, second lane, with its two layout faults | 395 s |
-| signoff/follower_quad.toml and signoff/mixer_switches.toml, second lane | 55 s and 21 s |
-| signoff/recqmod.toml, first lane on all eight cores (exit 1) | 3960 s |
-| Whole of .ci/run (exit 2) | 4014 s (66.9 minutes), 444.2 core-minutes of user and system time |
+| Stage, on 8 cores | CI run of b2851f7 | CI run of 16de413 |
+|---|---|---|
+| pip and tool check | 4 s | 23 s |
+| Unit tests (pytest, 377 tests) | under 40 s | 30 s |
+| Layouts (make layout) | about 20 s | not timed |
+| signoff/crossed.toml, second lane | 1049 s | 1168 s |
+| signoff/dctest.toml, second lane, with its two layout faults | 395 s | 501 s |
+| signoff/follower_quad.toml and signoff/mixer_switches.toml, second lane | 55 s and 21 s | 81 s and 28 s |
+| signoff/recqmod.toml, first lane on all eight cores | 3960 s (exit 1) | 4778 s (exit 0) |
+| Whole of .ci/run | 4014 s, 444.2 core-minutes (exit 2) | 4853 s, 554.4 core-minutes (exit 0) |
 
-This run was made as `git clone -q main ci-clone && cd ci-clone && HOME=$(mktemp -d) bash .ci/run`
+Both runs were made as `git clone -q main ci-clone && cd ci-clone && HOME=$(mktemp -d) bash .ci/run`
 beside shared/. The budget with the mid band's first cut is 200 core-minutes and 30 minutes on 8
-cores, with no single simulation run over 10 CPU-minutes, and this run is far over all three
-(signoff/pending, ci_time). The table below gives each bench's runs, with the CPU of one run as
+cores, with no single simulation run over 10 CPU-minutes, and both runs are far over all three
+(signoff/pending, ci_time). The run of 16de413 was not sampled by bench. The table below gives
+each bench's runs in the run of b2851f7, with the CPU of one run as
 /proc showed it, sampled once a second while CI ran (for the model benches a run is a corner, with
 several ngspice runs); the samples add up to 437.8 of the 444.2 core-minutes. The low band's
 whole-circuit benches now also evaluate the idle mid-band cells, at about 1.5 times their CPU per

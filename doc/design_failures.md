@@ -21,7 +21,8 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Test mode at ss_cold.** After the select stacks grew, the 0.6/1.2 um test-clock legs switched too slowly and held phases read 1.3 V and 0.9 V. The legs are 2/3 um and the NOR gates 1.5/4 um.
 - **Pulse widths across corners.** With latch pMOS only twice the nMOS width, IB fell 80 ps before I rose at ss_cold and pulses shrank to 68 deg, while ff_hot overlapped. Clocked devices of 16/4.5 um brought the difference to -27 ps at ss_cold and +7 ps at ff_hot.
 - **Overlap at ff_hot.** A stronger NAND3 nMOS stack moved the rising LO edge earlier and the gap at 0.9 V went to -1.5 deg. The stack stays at 5 um with an 8 um first-inverter pMOS, which restores a 2 deg gap.
-- **Clock stop on CLKN's edge.** When CLKN falls with CLKP already low, both latch clocks are low and the loop runs free until the NOR of the pins raises the hold. In a block run on the schematic (lo_divider and lo_gate with the top level's loads, not kept as a bench) every phase was off only 0.87 ns after the edge at ss_cold and 1.02 ns at ss_hot, and two phases were above the switch turn-on together for up to 100 ps. The circuit is unchanged. The datasheet gives its 0.8 ns and no-overlap statements for a stop on CLKP's edge, the only stop into both low or both high that lo_clock makes.
+- **Clock stop on CLKN's edge.** When CLKN falls with CLKP already low, both latch clocks are low and the loop runs free until the NOR of the pins raises the hold. In a block run on the schematic (lo_divider and lo_gate with the top level's loads, not kept as a bench) every phase was off only 0.87 ns after the edge at ss_cold and 1.02 ns at ss_hot, and two phases were above the switch turn-on together for up to 100 ps. The circuit is unchanged. The datasheet gives its stop time and no-overlap statements for a stop on CLKP's edge, the only stop into both low or both high that lo_clock makes.
+- **Clock table past its runs.** The Clock table stated every phase off within 0.8 ns of a stop and a restart within 3.5 clock periods, but lo_clock puts the last phase off 0.81 ns after a stop into both high at ss_hot and ends the first full pulse 3.52 periods after a restart at ss_cold (signoff sim at each corner on 16de413, schematic). The table states 0.85 ns and 4 periods.
 - **LO current.** The upsized drivers drew 4.65 to 4.9 mA at tt. Shared-diffusion junction areas on the split drivers and smaller NAND3 pMOS that never set an edge brought it to 4.42 mA.
 
 ## RF

@@ -204,6 +204,22 @@ def fold_resistors(references, strips):
     return lines
 
 
+def canonical_capacitors(capacitors):
+    """Capacitors largest first, then by node pair, with sorted nodes and names given in that order.
+
+    Magic writes the same capacitors in a different order from one extraction to the next. ngspice
+    loads its matrix in netlist order, so each order rounds differently and steps a long transient
+    differently, and the chain's figures moved from one extraction of the same layout to the next.
+    """
+    entries = []
+    for line in capacitors:
+        _, first, second, value = line.split()
+        low, high = sorted((first, second))
+        entries.append((-number(value, line), low, high, value))
+    return [f"C{index} {low} {high} {value}"
+            for index, (_, low, high, value) in enumerate(sorted(entries))]
+
+
 def fold(layout, schematic):
     layout_ports = [port.upper() for port in layout.ports]
     schematic_ports = [port.upper() for port in schematic.ports]
@@ -240,11 +256,12 @@ def fold(layout, schematic):
         else:
             lines.extend(fold_resistors(owners, groups[key]))
 
+    capacitors = canonical_capacitors(layout.capacitors)
     summary = (f"{len(layout.devices)} devices in, {len(dummies)} shorted dummies dropped, "
-               f"{len(lines)} out, {len(layout.capacitors)} capacitors kept")
+               f"{len(lines)} out, {len(capacitors)} capacitors kept")
     text = [f"* {schematic.name}, extracted by Magic, fingers folded",
             f".subckt {schematic.name} {' '.join(schematic.ports)}"]
-    text += lines + layout.capacitors + [f".ends {schematic.name}", ""]
+    text += lines + capacitors + [f".ends {schematic.name}", ""]
     return "\n".join(text), summary
 
 

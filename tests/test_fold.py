@@ -59,6 +59,23 @@ def test_dummy_dropped_strips_and_capacitors_kept(tmp_path):
     assert devices["C0"][0] == ["OUT", "VSS", "12.5f"]
 
 
+def test_capacitors_in_one_order_whatever_magic_wrote(tmp_path):
+    text = (CASES / "fold_layout.spice").read_text()
+    one = tmp_path / "one.spice"
+    one.write_text(text.replace("C1 IN OUT 0.8f\n", "C1 IN OUT 0.8f\nC2 VDD IN 0.8f\n"))
+    other = tmp_path / "other.spice"
+    other.write_text(text.replace("C0 OUT VSS 12.5f\nC1 IN OUT 0.8f\n",
+                                  "C0 IN VDD 0.8f\nC1 OUT IN 0.8f\nC2 VSS OUT 12.5f\n"))
+    written = []
+    for layout in (one, other):
+        output = tmp_path / f"folded_{layout.stem}.spice"
+        assert fold.main([str(layout), str(SCHEMATIC), str(output)]) == 0
+        written.append(output.read_text())
+    assert written[0] == written[1]
+    capacitors = [line for line in written[0].splitlines() if line.startswith("C")]
+    assert capacitors == ["C0 OUT VSS 12.5f", "C1 IN OUT 0.8f", "C2 IN VDD 0.8f"]
+
+
 def test_ports_in_schematic_order(tmp_path):
     code, output = run(CASES / "fold_layout.spice", tmp_path)
     assert code == 0

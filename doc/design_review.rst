@@ -410,7 +410,7 @@ Review of the repairs
 ---------------------
 
 The landed repairs were read again and run on a clean clone, with probes of the clock inputs and
-of the chain's simulation cost. Rows R26 to R31 keep what was found and what was done.
+of the chain's simulation cost. Rows R26 to R32 keep what was found and what was done.
 
 .. list-table::
    :header-rows: 1
@@ -474,3 +474,9 @@ of the chain's simulation cost. Rows R26 to R31 keep what was found and what was
      - Documents
      - Datasheet narrows both statements to CLKP-edge stops and states the DC test's clock levels.
      - lo_clock, dctest
+   * - R32
+     - Magic's capacitor order changed from one extraction to the next and moved the mid
+       chain's figures at ss_hot, so a pending row passed in one CI run.
+     - Layout
+     - fold.py writes one order. The spread stays in signoff/pending.
+     - tests/test_fold.py, doc/step_accuracy.md

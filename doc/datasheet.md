@@ -159,6 +159,13 @@ low band's divider is held in reset with its phases low and its transconductor's
 VDET shows the mid detector. The rows above give the whole-circuit figures at f_LO = 1.925 GHz.
 The block figures below come from the same CI run of b2851f7, on schematic cells.
 
+At ss_hot the mid chain's figures hang on the simulator's step control. Run with its extracted
+capacitors in six orders, the same layout read image rejection from 47.4 to 59.1 dBc and the LO
+gap at the switch turn-on from 14.0 to 14.8 deg at CI's step control, and 60.7 dBc and 18.6 deg in
+both orders run at a 5 ps cap (chain_mid on c5e53eb, schematic mid-band cells with the drawn
+followers and low-band switches extracted, doc/step_accuracy.md). The mid band's rows at ss_hot
+are read at CI's setting, so each is one draw from that spread.
+
 | lo_mid_block, clock 3.85 GHz | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | Least gap between phases at the switch turn-on (deg) | 7.47 | 27.79 | 12.45 | 3.39 |

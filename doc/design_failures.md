@@ -154,3 +154,4 @@ which puts the first-cut design at -147.7 dBc/Hz.
 - **Mid clock receiver.** An 8 um pass device with a series enable gave an 80 ps CK rise, and a 2 um pull-down let pulses widen to 122 deg. The receiver has a 48 um pass device, no enable, and an 8 um pull-down.
 - **A fault that voids its run.** The first planted lo_mid fault (a 12 um LOM90 driver) left no LOM90 pulse at ss_cold, so the block bench's post voided that run, and signoff, which needs a measured row to go from pass to fail, did not count the fault as caught (CI run of b2851f7). The planted driver is 18 um, which leaves LOM90 0.1 V under VDD - 0.2 V at ss_cold with every run measured.
 - **A pending row that was met.** The mid band's noise read -149.70 dBc/Hz in a run on schematic followers and -150.02 dBc/Hz in CI on the extracted followers, so its pending row failed the CI run as stale. The row is off the pending list, met by 0.02 dB.
+- **A figure that moved with the extraction.** The mid band's full-scale detector drift at ss_hot read 3.31 and 3.99 mV in the CI runs of b2851f7 and 16de413 and under 2 mV in that of c5e53eb, on the same circuit, so its pending row went stale. Magic writes the extracted capacitors in a different order each time, and in chain_mid that order alone moved the drift from 0.35 to 4.81 mV and image rejection from 47.4 to 59.1 dBc at ss_hot (six orders of one extraction of c5e53eb). fold.py writes the capacitors in one order, so CI repeats its figures. The spread itself stays open in signoff/pending.

@@ -455,6 +455,30 @@ at 53,297 and 56,395 timepoints. At trtol 20 the mid LO's I pulses came out 1.4 
 pulses and 0.9 deg off quadrature, which sets the 39 dBc there. The band-change bench still runs
 at the low band's setting and has no record of its own (signoff/pending).
 
+The tolerances above were shown at tt on one extraction, with its capacitors in the order that
+Magic happened to write. At ss_hot the order alone moves the mid chain's figures at CI's step
+control, and the reference setting does not move. Six orders of one extraction of c5e53eb (Magic's
+own and five others, the first of them the order that fold.py writes since cb29e9c) and two orders
+at the reference setting, each run with `signoff sim signoff/recqmod.toml chain_mid --corner
+ss_hot` on a shared machine:
+
+| Figure at ss_hot | CI step control, six orders | Reference setting, two orders |
+|---|---|---|
+| Image rejection (dBc) | 47.42 to 59.09 | 60.69 in both |
+| Counter-IM3 (dBc) | -43.13 to -45.86 | -46.23 in both |
+| Wanted sideband (dBm) | -9.061 to -8.900 | -9.006 in both |
+| LO leakage (dBc) | -50.46 to -61.65 | -61.88 in both |
+| Detector full-scale level (V) | 0.9610 to 0.9702 | 0.9627 in both |
+| Detector drift in the full-scale reading (mV) | 0.35 to 4.81 | 0.29 in both |
+| LO gap at the switch turn-on (deg) | 14.05 to 14.75 | 18.58 in both |
+| CPU of one run (s) | 680 in Magic's order, one other run beside it | 1958 and 1965, about ten runs on 8 cores |
+
+At CI's step control the mid LO's gap at the switch turn-on reads about 4 deg under the reference
+in every order, past the 1 deg tolerance, and image rejection and the detector drift land anywhere
+in their spread. The low chain at ss_hot read the same figures to the printed digits in two of
+these orders. Since cb29e9c every extraction gives the same netlist, so CI repeats one draw from
+this spread (signoff/pending, mid_chain_step_scatter).
+
 The mid path-gain runs of the mismatch bench, CI's 4 ps cap on KLU against a 2 ps cap on the
 sparse solver, two samples at tt (with mismatch):
 

@@ -209,7 +209,8 @@ def canonical_capacitors(capacitors):
 
     Magic writes the same capacitors in a different order from one extraction to the next. ngspice
     loads its matrix in netlist order, so each order rounds differently and steps a long transient
-    differently, and the chain's figures moved from one extraction of the same layout to the next.
+    differently, and the mid chain's figures moved from one extraction of the same layout to the
+    next.
     """
     entries = []
     for line in capacitors:

@@ -131,23 +131,23 @@ follower_quad, mixer_switches), which run one after another on two more, so that
 idle once the second lane ends; under four cores every configuration runs in turn on all of them. .ci/run prints its own wall time and the user and
 system time of everything it started.
 
-| Stage, on 8 cores | CI run of b2851f7 | CI run of 16de413 | CI run of cb29e9c |
-|---|---|---|---|
-| pip and tool check | 4 s | 23 s | 3 s |
-| Unit tests (pytest, 377 tests; 378 in cb29e9c) | under 40 s | 30 s | 29 s |
-| Layouts (make layout) | about 20 s | not timed | not timed |
-| signoff/crossed.toml, second lane | 1049 s | 1168 s | 1343 s |
-| signoff/dctest.toml, second lane, with its two layout faults | 395 s | 501 s | 465 s |
-| signoff/follower_quad.toml and signoff/mixer_switches.toml, second lane | 55 s and 21 s | 81 s and 28 s | 75 s and 19 s |
-| signoff/recqmod.toml, first lane on all eight cores | 3960 s (exit 1) | 4778 s (exit 0) | 4390 s (exit 0) |
-| Whole of .ci/run | 4014 s, 444.2 core-minutes (exit 2) | 4853 s, 554.4 core-minutes (exit 0) | 4443 s, 454.9 core-minutes (exit 0) |
+| Stage, on 8 cores | CI run of b2851f7 | CI run of 16de413 | CI run of cb29e9c | CI run of 6dcc974 |
+|---|---|---|---|---|
+| pip and tool check | 4 s | 23 s | 3 s | 2 s |
+| Unit tests (pytest, 377 tests; 378 from cb29e9c) | under 40 s | 30 s | 29 s | 16 s |
+| Layouts (make layout) | about 20 s | not timed | not timed | not timed |
+| signoff/crossed.toml, second lane | 1049 s | 1168 s | 1343 s | 666 s |
+| signoff/dctest.toml, second lane, with its two layout faults | 395 s | 501 s | 465 s | 287 s |
+| signoff/follower_quad.toml and signoff/mixer_switches.toml, second lane | 55 s and 21 s | 81 s and 28 s | 75 s and 19 s | 42 s and 15 s |
+| signoff/recqmod.toml, first lane on all eight cores | 3960 s (exit 1) | 4778 s (exit 0) | 4390 s (exit 0) | 3299 s (exit 0) |
+| Whole of .ci/run | 4014 s, 444.2 core-minutes (exit 2) | 4853 s, 554.4 core-minutes (exit 0) | 4443 s, 454.9 core-minutes (exit 0) | 3330 s, 377.2 core-minutes (exit 0) |
 
-All three runs were made as `git clone -q main ci-clone && cd ci-clone && HOME=$(mktemp -d) bash .ci/run`
+All four runs were made as `git clone -q main ci-clone && cd ci-clone && HOME=$(mktemp -d) bash .ci/run`
 beside shared/. The budget with the mid band's first cut is 200 core-minutes and 30 minutes on 8
 cores, with no single simulation run over 10 CPU-minutes, and every run is far over all three
 (signoff/pending, ci_time). For the first hour of the run of cb29e9c the machine also
 ran four chain runs outside CI (doc/step_accuracy.md), so its stage times are high. The runs of
-16de413 and cb29e9c were not sampled by bench. The table below gives
+16de413, cb29e9c and 6dcc974 were not sampled by bench. The table below gives
 each bench's runs in the run of b2851f7, with the CPU of one run as
 /proc showed it, sampled once a second while CI ran (for the model benches a run is a corner, with
 several ngspice runs); the samples add up to 437.8 of the 444.2 core-minutes. The low band's

@@ -131,59 +131,56 @@ follower_quad, mixer_switches), which run one after another on two more, so that
 idle once the second lane ends; under four cores every configuration runs in turn on all of them. .ci/run prints its own wall time and the user and
 system time of everything it started.
 
-| Stage, on 8 cores | CI run of b2851f7 | CI run of 16de413 | CI run of cb29e9c | CI run of 6dcc974 |
-|---|---|---|---|---|
-| pip and tool check | 4 s | 23 s | 3 s | 2 s |
-| Unit tests (pytest, 377 tests; 378 from cb29e9c) | under 40 s | 30 s | 29 s | 16 s |
-| Layouts (make layout) | about 20 s | not timed | not timed | not timed |
-| signoff/crossed.toml, second lane | 1049 s | 1168 s | 1343 s | 666 s |
-| signoff/dctest.toml, second lane, with its two layout faults | 395 s | 501 s | 465 s | 287 s |
-| signoff/follower_quad.toml and signoff/mixer_switches.toml, second lane | 55 s and 21 s | 81 s and 28 s | 75 s and 19 s | 42 s and 15 s |
-| signoff/recqmod.toml, first lane on all eight cores | 3960 s (exit 1) | 4778 s (exit 0) | 4390 s (exit 0) | 3299 s (exit 0) |
-| Whole of .ci/run | 4014 s, 444.2 core-minutes (exit 2) | 4853 s, 554.4 core-minutes (exit 0) | 4443 s, 454.9 core-minutes (exit 0) | 3330 s, 377.2 core-minutes (exit 0) |
+| Stage, on 8 cores | CI run of b2851f7 | CI run of 6dcc974 | CI run of dfc9b4f |
+|---|---|---|---|
+| pip and tool check | 4 s | 2 s | 2 s |
+| Unit tests (pytest; 377 tests, 378 from cb29e9c) | under 40 s | 16 s | 20 s |
+| Layouts (make layout) | about 20 s | not timed | not timed |
+| signoff/crossed.toml, second lane | 1049 s | 666 s | 759 s |
+| signoff/dctest.toml, second lane, with its two layout faults | 395 s | 287 s | 334 s |
+| signoff/follower_quad.toml and signoff/mixer_switches.toml, second lane | 55 s and 21 s | 42 s and 15 s | 51 s and 19 s |
+| signoff/recqmod.toml, first lane on all eight cores | 3960 s (exit 1) | 3299 s (exit 0) | 3388 s (exit 0) |
+| Whole of .ci/run | 4014 s, 444.2 core-minutes (exit 2) | 3330 s, 377.2 core-minutes (exit 0) | 3426 s, 398.0 core-minutes (exit 0) |
 
-All four runs were made as `git clone -q main ci-clone && cd ci-clone && HOME=$(mktemp -d) bash .ci/run`
+Each run was made as `git clone -q main ci-clone && cd ci-clone && HOME=$(mktemp -d) bash .ci/run`
 beside shared/. The budget with the mid band's first cut is 200 core-minutes and 30 minutes on 8
 cores, with no single simulation run over 10 CPU-minutes, and every run is far over all three
-(signoff/pending, ci_time). For the first hour of the run of cb29e9c the machine also
-ran four chain runs outside CI (doc/step_accuracy.md), so its stage times are high. The runs of
-16de413, cb29e9c and 6dcc974 were not sampled by bench. The table below gives
-each bench's runs in the run of b2851f7, with the CPU of one run as
-/proc showed it, sampled once a second while CI ran (for the model benches a run is a corner, with
-several ngspice runs); the samples add up to 437.8 of the 444.2 core-minutes. The low band's
-whole-circuit benches now also evaluate the idle mid-band cells, at about 1.5 times their CPU per
-timepoint, and every run shared the machine with ten others, so the low chain took 633 to 723
-CPU-s a corner against 274 to 326 in the run of 973583b before the mid band. On 2 cores the same
-work would take well over three hours; that was not run.
+(signoff/pending, ci_time, which also gives the runs of 16de413 and cb29e9c). The table below
+gives each bench's runs in the run of dfc9b4f, with the CPU of one ngspice run as /proc showed it,
+sampled once a second while CI ran (for the model benches a run is a corner, with several ngspice
+runs). The samples add up to 387.7 of the 398.0 core-minutes; Magic, netgen, KLayout, Icarus and
+Python were not sampled. The low band's whole-circuit benches also evaluate the idle mid-band
+cells, and every run shared the machine with about ten others. On 2 cores the same work would
+take well over three hours; that was not run.
 
 | Bench in CI | Runs | CPU of one run (s) | Core-minutes |
 |---|---|---|---|
-| mismatch_mid | 30 | 162 to 194 | 89.5 |
-| model | 4 | 1122 to 1295 | 81.6 |
-| mismatch | 34 | 126 to 150 | 77.6 |
-| chain_mid | 4 | 621 to 820 | 47.8 |
-| chain | 4 | 633 to 723 | 46.1 |
-| model_mid | 4 | 327 to 346 | 22.2 |
-| lo_block (crossed) | 11 | 90 to 104 | 17.9 |
-| mismatch (fault filter_wire_load_unit) | 4 | 102 to 123 | 7.3 |
-| lo_clock | 4 | 102 to 120 | 7.3 |
-| lo_block | 4 | 64 to 76 | 4.7 |
-| band_change | 1 | 254 | 4.2 |
-| lo_block (fault lo90_end_pmos_narrow) | 4 | 49 to 73 | 3.7 |
-| noise_mid | 1 | 216 | 3.6 |
-| dctest (fault dctest_weak_follower) | 4 | 48 to 54 | 3.4 |
-| lo_mid_mismatch | 30 | 4 to 8 | 2.9 |
-| noise | 1 | 164 | 2.7 |
-| lo_mid_block | 16 | 6 to 11 | 2.1 |
-| dctest (crossed) | 5 | 20 to 24 | 1.8 |
-| dctest (fault dctest_open_switch) | 4 | 25 to 27 | 1.7 |
-| dctest | 4 | 18 to 20 | 1.3 |
-| rf_block | 8 | 7 to 12 | 1.2 |
-| rf_mid_block | 4 | 7 to 10 | 0.6 |
-| lo_mid_block (fault lo_mid_lom90_driver_narrow) | 4 | 6 to 10 | 0.5 |
-| rf_block (fault detector_load_short) | 4 | 6 to 8 | 0.5 |
-| bias_block | 2 | 4 | 0.1 |
-| signoff extraction, DRC and LVS (Magic, KLayout, netgen) | | | 2.5 |
+| mismatch_mid | 30 | 150 to 210 | 90.0 |
+| mismatch | 34 | 102 to 141 | 68.3 |
+| model | 4 | 883 to 1015 | 64.3 |
+| chain_mid | 4 | 617 to 973 | 50.0 |
+| chain | 4 | 532 to 592 | 37.7 |
+| model_mid | 4 | 315 to 353 | 22.0 |
+| lo_block (crossed) | 11 | 58 to 85 | 13.4 |
+| lo_clock | 4 | 84 to 107 | 6.3 |
+| lo_block | 4 | 74 to 80 | 5.2 |
+| mismatch (fault filter_wire_load_unit) | 4 | 62 to 74 | 4.5 |
+| noise_mid | 1 | 196 | 3.3 |
+| band_change | 1 | 188 | 3.1 |
+| dctest (fault dctest_weak_follower) | 4 | 39 to 47 | 2.9 |
+| lo_mid_mismatch | 30 | 4 to 9 | 2.8 |
+| lo_block (fault lo90_end_pmos_narrow) | 4 | 37 to 46 | 2.7 |
+| lo_mid_block | 16 | 5 to 14 | 2.5 |
+| noise | 1 | 122 | 2.0 |
+| dctest (fault dctest_open_switch) | 4 | 23 to 24 | 1.6 |
+| dctest (crossed) | 5 | 14 to 18 | 1.4 |
+| rf_block | 8 | 6 to 13 | 1.2 |
+| dctest | 4 | 16 to 18 | 1.1 |
+| rf_mid_block | 4 | 6 to 7 | 0.4 |
+| rf_block (fault detector_load_short) | 4 | 6 | 0.4 |
+| lo_mid_block (fault lo_mid_lom90_driver_narrow) | 4 | 5 to 6 | 0.4 |
+| bias_block | 2 | 2 to 3 | 0.1 |
+| follower_block and switch_block | 5 | under 1 | under 0.1 |
 
 The side-by-side record of each step control against its reference setting is in
 doc/step_accuracy.md.

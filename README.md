@@ -83,12 +83,14 @@ lo_mid_high at ss_cold with every run measured, in a block run on the schematic)
 4014 s and 444.2 core-minutes, against the budget of 30 minutes and 200 core-minutes
 (signoff/pending, ci_time).
 
-.ci/run on a clean sibling clone of 16de413 (the circuits of c5cd9c1, with documents changed since)
-exited 0. signoff/recqmod.toml ended SIGNOFF OPEN with 77 of 80 spec items passed, the three misses
-on the pending list (output_noise, model_cim3_agreement and detector_full_settled_mid, 3.99 mV at
-ss_hot), and every planted fault caught. The other four configurations passed. Its row figures
-were not kept, so the tables here stay those of b2851f7. It took 4853 s and 554.4 core-minutes,
-still far over the budget.
+.ci/run on clean sibling clones of 6dcc974 and dfc9b4f (the circuits of c5cd9c1, with the
+extracted capacitors in a fixed order since cb29e9c) exited 0. signoff/recqmod.toml ended SIGNOFF
+OPEN with 77 of 80 spec items passed, the three misses on the pending list (output_noise,
+model_cim3_agreement and detector_full_settled_mid, 4.81 mV at ss_hot), and every planted fault
+caught. The other four configurations passed. Both runs wrote the same figures for every row. The
+tables here stay those of b2851f7, whose extraction wrote its capacitors in another order, so its
+mid-band figures at ss_hot are a different draw (doc/step_accuracy.md). Both runs are still far
+over the budget.
 
 The model's counter-IM3 adds the transconductor's third order, the common-mode remix and the
 switched paths' HD3 as phasors, and misses its 3 dB agreement at tt, ss_hot and ff_hot; it stands
